@@ -1,0 +1,148 @@
+..
+   ----------------------------------------------------------------------------
+   design_notes.rst : design failures met while building fanif
+   ----------------------------------------------------------------------------
+
+================================
+fanif design notes
+================================
+
+Each note gives a failure that a simulation showed while the first whole
+circuit was built, its cause and the fix that is now in the design. Figures
+are from the schematic with estimated wire loads.
+
+1. Negative noise of fully-on 5 V NMOS devices
+==============================================
+
+The first noise run reported 0.75 nV/rtHz, about a quarter of the hand
+estimate, and two contributors were ``nan``. A fully-on nfet_g5v0d10v5 (gate
+near vdd, no drain-source voltage) has negative thermal noise in the PDK
+model, so its contribution is negative and the total reads low. A sweep of
+gate voltage and length showed the noise positive at every corner only for
+L = 4 um at 5 V of gate drive (L = 2 um still fails at ss_cold). Every 5 V
+NMOS that can sit fully on during the noise analysis (selector switches,
+source holds, level-shifter output stages) is now 4 um long, and the noise
+bench refuses any negative or undefined contributor. The input-referred
+density in the first run was also halved by mistake: each bench source drives
+half of the differential voltage, so the density referred to the source is
+twice that referred to one bench source.
+
+2. PDK diode subcircuits break KCL
+==================================
+
+With the isolated p-well junctions drawn as the PDK's ``diode_pw2dn`` and
+``diode_ps2dn`` subcircuits, the degenerated pair lost a third of its tail
+current at 5 V and the gain moved 1 dB with supply. A two-device test showed
+that a MOS drain and source current no longer agree once any PDK diode
+subcircuit is in the netlist, while a plain ``D`` element with its own model
+is harmless. The junctions are now estimated capacitors in fanif_amp.
+
+3. Gain spread of the constant-gm core
+======================================
+
+With core devices at the length and current density of the common-gate
+devices (L = 0.7 um), the gain spanned 3.0 dB over the four corners and both
+supplies. The short devices are far from square law, so the core did not
+keep gm constant. A sweep of core length, width and ratio found 30/2 um and
+60/2 um core devices best. The gain now spans 2.8 dB over four corners and
+two supplies, most of it because the 100 ohm source is fixed while the load
+resistor moves with the corner.
+
+4. Core current moved with supply
+=================================
+
+The core current was 6% higher at 5.0 V than at 3.0 V. The second core device
+saw a drain voltage that followed vdd, and drain-induced barrier lowering
+moved the 60 mV across the core resistor. Cascodes now give both core devices
+the same drain voltage, from a cascode bias fed by a cascoded ibias mirror.
+The second review then found the core devices still in triode and the core
+current 7% (tt) to 10% (ff_hot) higher at 5.0 V. The NMOS cascode bias device
+was lengthened so that both core devices keep 0.1 V above their saturation
+voltage, and the PMOS cascode bias was made weaker so that the core mirror
+keeps 0.7 V across its devices. The change from 3.0 to 5.0 V is now 0.7% at
+tt and ss_cold and 1.3% at ff_hot.
+
+5. Gain moved with supply through body effect
+=============================================
+
+The degenerated pair's sources sit about 2 V higher at 5.0 V than at 3.0 V, so
+its gmb and its gain changed by 0.3 dB. Each device of the pair now sits in
+an isolated p-well with its body on its own source, as the follower does.
+
+6. Output swing at ss_cold
+==========================
+
+The first cut compressed by 1 dB at 0.48 Vpp at ss_cold. The degenerated
+pair's drain sat only 0.35 V below vdd, so the output drain reached vdd and
+the pair cut off. The drops on both the common-gate loads and the pair's
+drain loads were raised (more core current, longer drain loads) so that both
+move together over the corners. The 1 dB point is now above 1.1 Vpp at both
+slow corners.
+
+7. Slow reselection of a band
+=============================
+
+After a band change the new band needed about 1 us. Two causes were found.
+The PMOS switch that passes vcg to a common-gate line had its n-well on vdd,
+so body effect left it nearly off; the n-well now sits on vcg. The source
+nodes of a deselected pair drifted to a leakage balance and had to slew back
+through the 0.5 nF blocking capacitors; they are now held at vsrc, a filtered
+copy of the replica's source level, while their pair is off. The 0.8 pF
+capacitors on the selector's gate lines took charge from vbn and vcg when a
+pair switched on; they were removed and vbn and vcg got 20 pF each.
+
+8. Test mode in an AC analysis
+==============================
+
+With the injector band latched in fanif_ctrl, the operating point with
+test_en high has two solutions. A nodeset held only while Newton converged
+without gmin stepping, and three of ten mismatch samples lost the band. The
+test-mode figures now come from a transient that raises test_en after
+sel_lb is set, as the tester does.
+
+9. Tone fits after a band change
+================================
+
+The old band's tone seemed to be only 20 dB down 100 ns after a band change.
+The same number appeared with the old band's source off: the DC step at the
+output leaks into a windowed fit. The switch bench now runs three transients
+(both tones, each tone off) and fits each band's own contribution.
+
+10. Sign of the common-mode term in test mode
+=============================================
+
+Injected on the p legs, the common-mode half of a one-leg injection lowered
+the test-mode gain by 0.15 to 0.19 dB, which added to the high resistor
+corner and left ss_hot at 1.45 dB against the 1.5 dB limit. The injector now
+drives the n legs, where the term adds to the test-mode gain.
+
+11. DC from test_in into a held source
+=====================================
+
+The second review ran the tester's step order: low-band gain, low-band
+isolation with test_en high, high-band gain, high-band isolation. During the
+low-band isolation the latched injector joined a 0 V test_in to a deselected
+source pin held at vsrc, whose RC filter then sagged by 0.4 V and took 55 us
+to recover. The band reselected after it started overdriven, and its
+isolation read 20 dB low 200 ns after the edge. Two changes fix it. Each
+injector has a 9.8 pF blocking capacitor, so test_in draws no DC from the
+pins (the nominal injector ratio takes the capacitor's impedance at 20 MHz),
+and vsrc comes from a source follower, a tenth-scale copy of one half of a
+common-gate pair on its own sink, instead of an RC tap of the replica. The
+first band change after power-up, which waited 65 us for the RC-fed pins,
+now settles in 160 ns at most.
+
+12. Gain spread over mismatch
+=============================
+
+A scratch Monte Carlo of the 50 MHz gain (25 samples at ss_cold, 3.0 V)
+gave a sigma of 0.34 dB, and one sample of the swing_mc row sat 1.9 dB below
+another. The constant-gm core has only 35 mV across its resistor, so offsets
+in its devices, its PMOS mirror and the resistor itself move its current,
+and the sink and tail diodes add their own offsets. The core devices are now
+60/4 and 120/4 um, the PMOS mirror devices 40/4 um, the core resistor 4 um
+wide, and the sink and tail diodes 30/4 and 15/8 um. The same scratch run
+then gave 0.15 dB at ss_cold and 0.09 dB at tt, and the longer core also
+narrowed the gain over corners and supplies from 1.7 to 1.1 dB. The row
+gain_mc now holds 20 mismatch samples at ss_cold and ff_hot to the gain
+window in every CI run.
