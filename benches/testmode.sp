@@ -104,6 +104,7 @@ foreach band 1 0
 * mission then test mode, one transient
   alterparam fix = 0
   alterparam inj = 0
+  alterparam other = 0
   reset
   tran 0.25n 2u 0 0.25n
   wrdata testmode_$name v(out) v(test_in) v(tin_s) v(xdut.enl) v(xdut.enh) @m.xdut.xsel.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm4.msky130_fd_pr__nfet_g5v0d10v5[id]
