@@ -75,8 +75,8 @@ or run that now covers each one. No requirement was eased.
        alone took two thirds of the 30 minute aim.
      - Moderate
      - Bisection from the AC gain in seven transients, one band a run.
-     - The CI run, whose sign-off time .ci/run prints (122 s on 8 cores
-       for the run of this revision).
+     - The CI run, whose sign-off time .ci/run prints (122 and 142 s on
+       8 cores in two clean-clone runs of this design).
 
 2. Second review of the plan
 ============================
