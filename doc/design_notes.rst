@@ -86,8 +86,9 @@ After a band change the new band needed about 1 us. Two causes were found.
 The PMOS switch that passes vcg to a common-gate line had its n-well on vdd,
 so body effect left it nearly off; the n-well now sits on vcg. The source
 nodes of a deselected pair drifted to a leakage balance and had to slew back
-through the 0.5 nF blocking capacitors; they are now held at vsrc, a filtered
-copy of the replica's source level, while their pair is off. The 0.8 pF
+through the 0.5 nF blocking capacitors; they are now held at vsrc, the
+operating level of the source nodes, while their pair is off (note 11 gives
+how vsrc is made). The 0.8 pF
 capacitors on the selector's gate lines took charge from vbn and vcg when a
 pair switched on; they were removed and vbn and vcg got 20 pF each.
 
