@@ -25,18 +25,18 @@ C {devices/lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l7 sig_type=std_logic lab=vddl}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l8 sig_type=std_logic lab=vddl}
 T {twice M1 to balance the edges} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 W=8 L=0.5 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 0 0 0 {name=M3 W=32 L=4 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {wide, has only 1.62 V of gate drive at ss_cold} 780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 0 0 0 {name=M4 W=8 L=0.5 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {L=4 against negative PDK noise when on, wide for 1.62 V drive} 780 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 0 0 0 {name=M4 W=32 L=4 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1180 -30 0 1 {name=l13 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 1180 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {wide, has only 1.62 V of gate drive at ss_cold} 1100 50 0 0 0.2 0.2 {}
+T {L=4 against negative PDK noise when on, wide for 1.62 V drive} 1100 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 0 0 0 {name=M5 W=1 L=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 nf=1 mult=1}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l17 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=n}

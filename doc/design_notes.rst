@@ -147,3 +147,29 @@ then gave 0.15 dB at ss_cold and 0.09 dB at tt, and the longer core also
 narrowed the gain over corners and supplies from 1.7 to 1.1 dB. The row
 gain_mc now holds 20 mismatch samples at ss_cold and ff_hot to the gain
 window in every CI run.
+
+13. Negative noise in a level shifter at ff_cold
+================================================
+
+At ff_cold the noise bench stopped, because the pull-down of the high-band
+enable's level shifter (xlshb.xm4, nfet_g5v0d10v5 8/0.5 um, fully on with
+its input low) gave -1.0e-41 V^2/Hz, and the selection shifter's xm3 gave
+-4.0e-29 V^2/Hz. Both are the PDK fault of note 1 in a device that was left
+short. The two latch pull-downs of fanif_levelshift are now 32/4 um, so every
+5 V NMOS that sits fully on during the noise analysis is 4 um long, and the
+bench prints the worst contributor at every corner. The weaker pull-down
+slows the latch, and the band switch-over at ss_cold (a stretch row) moved
+from 390 ns to 440 ns on the schematic. A 64/4 um pull-down, which keeps the
+old strength, was slower still (460 ns) because of its drain and gate load.
+
+14. Power-up judged against its own final level
+===============================================
+
+The power-up figure ended when the selected tone stayed within 0.5 dB of its
+own level at the end of the run. A bias core that starts into a wrong state,
+and holds the CG current at a tenth of its value, gives a steady tone about
+15 dB low and passed. The bench now predicts each band's tone from an AC
+analysis at the same corner and supply, the figure ends only when the tone is
+within 0.5 dB of that prediction, and the run fails if it never gets there.
+The core current at the end of the ramp is printed next to its
+operating-point value.

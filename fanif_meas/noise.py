@@ -13,12 +13,12 @@ RESISTOR = re.compile(r"onoise_r\.xdut\.(\w+)\.x(\w+)\.r(head|body)")
 RESISTOR_PART = re.compile(r"onoise_r\.xdut\.\w+\.x\w+\.r(head|body)_(thermal|1overf)")
 
 # ----------------------------------------------------------------------------
-# Groups by instance and device name
+# Groups
 # ----------------------------------------------------------------------------
+# The selector is simulated from its extracted layout, whose devices are
+# renumbered, so its devices are grouped by model and channel length as the
+# run's own netlist gives them. The other blocks keep their schematic names.
 GROUPS = {
-    ("xsel", "m1"): "cg_pairs", ("xsel", "m2"): "cg_pairs", ("xsel", "m3"): "cg_pairs", ("xsel", "m4"): "cg_pairs",
-    ("xsel", "m5"): "sinks", ("xsel", "m6"): "sinks", ("xsel", "m7"): "sinks", ("xsel", "m8"): "sinks",
-    ("xsel", "r1"): "loads", ("xsel", "r2"): "loads", ("xsel", "r3"): "loads", ("xsel", "r4"): "loads",
     ("xamp", "m1"): "amp_pair", ("xamp", "m2"): "amp_pair",
     ("xamp", "r1"): "amp_degeneration", ("xamp", "r2"): "amp_degeneration", ("xamp", "r3"): "amp_degeneration",
     ("xamp", "r4"): "amp_loads", ("xamp", "r5"): "amp_loads", ("xamp", "r6"): "amp_loads", ("xamp", "r7"): "amp_loads",
@@ -26,11 +26,71 @@ GROUPS = {
     ("xamp", "m7"): "follower", ("xamp", "m8"): "follower",
     ("xamp", "r8"): "bias_filters", ("xamp", "r9"): "bias_filters",
 }
-BY_INSTANCE = {"xsel": "switches", "xbias": "bias", "xinj": "injector",
+BY_INSTANCE = {"xbias": "bias", "xinj": "injector",
                "xctrl": "control", "xlssel": "control", "xlslb": "control", "xlshb": "control"}
+SELECTOR = "fanif_selector"
+SELECTOR_LENGTHS = {0.7: "cg_pairs", 1.0: "sinks", 4.0: "switches"}
+LENGTH = re.compile(r"\sl\s*=\s*'?([0-9.eE+-]+)'?(?=\s|$)", re.IGNORECASE)
 
 
-def group(instance, device):
+def microns(text):
+    """A channel length in um, given in um as the kit's netlists do, or in metres."""
+    value = float(text)
+    return value * 1e6 if value < 1e-3 else value
+
+
+def selector_kinds(path):
+    """Group of every device of the selector subcircuit in a run's netlist, by model and length."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines, inside, kinds = [], False, {}
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == SELECTOR
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or words[0][0].lower() not in "xmr":
+            continue
+        name = words[0].lower()
+        model = next((word.lower() for word in words if "sky130_fd_pr__" in word.lower()), "")
+        found = LENGTH.search(line)
+        length = microns(found[1]) if found else None
+        if "res_high_po" in model:
+            kinds[name] = "loads"
+        elif "pfet" in model:
+            kinds[name] = "switches"
+        elif "nfet" in model and length is not None:
+            match = [group for value, group in SELECTOR_LENGTHS.items() if abs(length - value) < 0.01]
+            if not match:
+                raise MeasurementError(f"{path}: selector device {words[0]} has a length of {length} um, no group")
+            kinds[name] = match[0]
+        elif "cap" in model or name.startswith("c"):
+            continue
+        else:
+            raise MeasurementError(f"{path}: selector device {words[0]} is of no known kind")
+    if not kinds:
+        raise MeasurementError(f"{path}: no devices of {SELECTOR}")
+    return kinds
+
+
+def group(instance, device, kinds):
+    if instance == "xsel":
+        if f"x{device}" in kinds:
+            return kinds[f"x{device}"]
+        if device in kinds:
+            return kinds[device]
+        raise MeasurementError(f"noise contributor xsel.{device} is not in the selector's netlist")
     if (instance, device) in GROUPS:
         return GROUPS[instance, device]
     if instance in BY_INSTANCE:
@@ -70,24 +130,27 @@ def read(path):
     return devices, totals
 
 
-def report(band, devices, totals):
+def report(band, devices, totals, kinds):
     """Lines 'name = value' in nV/rtHz referred to the differential source, the figure last."""
     # Each bench source drives half of the differential source voltage.
     scale = 2e9 * math.sqrt(totals["inoise_spectrum"] / totals["onoise_spectrum"])
     groups, lines = {}, []
     for (instance, device), power in sorted(devices.items()):
-        name = group(instance, device)
+        name = group(instance, device, kinds)
         groups[name] = groups.get(name, 0.0) + power
         lines.append(f"{band}_{instance}_{device}_nv = {scale * math.sqrt(power):.4g}")
     lines += [f"{band}_{name}_nv = {scale * math.sqrt(power):.4g}" for name, power in sorted(groups.items())]
+    (instance, device), power = max(devices.items(), key=lambda item: item[1])
+    lines.append(f"{band}_worst_{instance}_{device}_nv = {scale * math.sqrt(power):.4g}")
     lines.append(f"vn_{band}_nv = {2e9 * math.sqrt(totals['inoise_spectrum']):.5g}")
     return lines
 
 
 def main():
     folder = run_folder("noise")
+    kinds = selector_kinds(folder / "cells.spice")
     for band in ("lb", "hb"):
-        print("\n".join(report(band, *read(folder / f"contributors_{band}.txt"))))
+        print("\n".join(report(band, *read(folder / f"contributors_{band}.txt"), kinds)))
 
 
 if __name__ == "__main__":

@@ -6,12 +6,13 @@ import math
 import pytest
 
 from conftest import CASES
-from fanif_meas.noise import read, report
+from fanif_meas.noise import read, report, selector_kinds
 from fanif_meas.waves import MeasurementError
 
 
-def figures(path, band="lb"):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in report(band, *read(path)))}
+def figures(path, band="lb", cells=CASES / "cells_small.spice"):
+    lines = report(band, *read(path), selector_kinds(cells))
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in lines)}
 
 
 def test_known_contributors():
@@ -44,6 +45,47 @@ def replaced(tmp_path, old, new):
 def test_refuses_bad_contributors(tmp_path, old, new):
     with pytest.raises(MeasurementError):
         read(replaced(tmp_path, old, new))
+
+
+def test_selector_grouped_by_model_and_length():
+    kinds = selector_kinds(CASES / "cells_small.spice")
+    assert kinds == {"xm1": "cg_pairs", "xm2": "cg_pairs", "xm5": "sinks", "xm9": "switches",
+                     "xm11": "switches", "xr1": "loads"}
+
+
+def test_extracted_selector_renumbered():
+    kinds = selector_kinds(CASES / "cells_extracted.spice")
+    assert kinds == {"x0": "cg_pairs", "x1": "cg_pairs", "x7": "sinks", "x12": "switches", "x13": "loads"}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("l=1e-06", "l=2e-06"),
+    ("sky130_fd_pr__res_high_po", "sky130_fd_pr__diode_pw2nd_05v5"),
+    (".subckt fanif_selector", ".subckt fanif_other"),
+])
+def test_selector_netlist_that_cannot_be_grouped(tmp_path, old, new):
+    path = tmp_path / "cells.spice"
+    path.write_text((CASES / "cells_extracted.spice").read_text().replace(old, new))
+    with pytest.raises(MeasurementError):
+        selector_kinds(path)
+    with pytest.raises(MeasurementError):
+        selector_kinds(tmp_path / "none.spice")
+
+
+def test_contributor_missing_from_selector_netlist(tmp_path):
+    with pytest.raises(MeasurementError):
+        figures(CASES / "contributors_small.txt", cells=CASES / "cells_extracted.spice")
+
+
+@pytest.mark.parametrize("larger", ["xsel.xm1", "xamp.xm3"])
+def test_worst_contributor_either_order(tmp_path, larger):
+    text = (CASES / "contributors_small.txt").read_text()
+    if larger == "xamp.xm3":
+        text = text.replace("xamp.xm3.msky130_fd_pr__nfet_g5v0d10v5 = 4.0", "xamp.xm3.msky130_fd_pr__nfet_g5v0d10v5 = 14.0")
+        text = text.replace("onoise_spectrum = 2.5", "onoise_spectrum = 3.5")
+    (tmp_path / "case.txt").write_text(text)
+    worst = [name for name in figures(tmp_path / "case.txt") if "_worst_" in name]
+    assert worst == ["lb_worst_" + larger.replace(".x", "_") + "_nv"]
 
 
 def test_unknown_instance_fails(tmp_path):
