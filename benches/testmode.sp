@@ -65,7 +65,9 @@ coc   o5     other_c 1u
 rolb  other_c inlb_p {1e-3+(1-fix*band)*1e12}
 rohb  other_c inhb_p {1e-3+(1-fix*(1-band))*1e12}
 
-.save v(out) v(test_in) v(tin_s) @m.xdut.xsel.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm4.msky130_fd_pr__nfet_g5v0d10v5[id] v(xdut.enl) v(xdut.enh)
+* The selector is probed only through nets labelled in its layout: the two
+* common-gate lines and the pair sources.
+.save v(out) v(test_in) v(tin_s) v(xdut.enl) v(xdut.enh) v(xdut.xsel.gcl) v(xdut.xsel.gch) v(inlb_p) v(inlb_n) v(inhb_p) v(inhb_n)
 
 .control
 set wr_singlescale
@@ -107,7 +109,7 @@ foreach band 1 0
   alterparam other = 0
   reset
   tran 0.25n 2u 0 0.25n
-  wrdata testmode_$name v(out) v(test_in) v(tin_s) v(xdut.enl) v(xdut.enh) @m.xdut.xsel.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsel.xm4.msky130_fd_pr__nfet_g5v0d10v5[id]
+  wrdata testmode_$name v(out) v(test_in) v(tin_s) v(xdut.enl) v(xdut.enh) v(xdut.xsel.gcl) v(xdut.xsel.gch) v(inlb_p) v(inlb_n) v(inhb_p) v(inhb_n)
   destroy all
 end
 .endc

@@ -16,14 +16,15 @@ TEST = (1.6e-6, 2.0e-6)
 # the injector path (resistors, blocking capacitor and switch) at 20 MHz, tt,
 # 27 C, 5.0 V.
 RATIO = abs(complex(100, -1 / (2 * math.pi * TONE * 0.5e-9))) / 9937
-CURRENTS = {name: f"@m.xdut.xsel.x{name}.msky130_fd_pr__nfet_g5v0d10v5[id]" for name in ("m1", "m2", "m3", "m4")}
-OFF = {"lb": ("m3", "m4"), "hb": ("m1", "m2")}
+# The deselected pair: its common-gate line and its two sources
+OFF = {"lb": ("v(xdut.xsel.gch)", "v(inhb_p)", "v(inhb_n)"), "hb": ("v(xdut.xsel.gcl)", "v(inlb_p)", "v(inlb_n)")}
+PROBES = sorted({probe for probes in OFF.values() for probe in probes})
 
 
 def band(path, name):
-    """Mission gain, test gain (both in dB), the unselected pair's current and the DC current
-    that test_in delivers (both in uA)."""
-    wave = read_table(path, ["time", "v(out)", "v(test_in)", "v(tin_s)", "v(xdut.enl)", "v(xdut.enh)", *CURRENTS.values()])
+    """Mission gain, test gain (both in dB), the highest gate-source voltage of the unselected
+    pair (V) and the DC current that test_in delivers (uA)."""
+    wave = read_table(path, ["time", "v(out)", "v(test_in)", "v(tin_s)", "v(xdut.enl)", "v(xdut.enh)", *PROBES])
     time = wave["time"]
     _, enable_lb = uniform(time, wave["v(xdut.enl)"], *TEST, 1e-9)
     _, enable_hb = uniform(time, wave["v(xdut.enh)"], *TEST, 1e-9)
@@ -33,9 +34,10 @@ def band(path, name):
     mission, = tones(time, wave["v(out)"], [TONE], *MISSION)
     test, = tones(time, wave["v(out)"], [TONE], *TEST)
     pin, = tones(time, wave["v(test_in)"], [TONE], *TEST)
-    off = sum(np.abs(uniform(time, wave[CURRENTS[device]], *TEST, 1e-9)[1]).max() for device in OFF[name])
+    gate, source_p, source_n = (uniform(time, wave[probe], *TEST, 1e-9)[1] for probe in OFF[name])
+    off = float(np.max(gate - np.minimum(source_p, source_n)))
     _, drive = uniform(time, (wave["v(tin_s)"] - wave["v(test_in)"]) / SOURCE_OHMS, *TEST, 1e-10)
-    return db(mission / SOURCE_VPP), db(test / pin / RATIO), 1e6 * off, 1e6 * drive.mean()
+    return db(mission / SOURCE_VPP), db(test / pin / RATIO), off, 1e6 * drive.mean()
 
 
 def figures(bands):
@@ -43,7 +45,7 @@ def figures(bands):
     lines = []
     for name, (mission, test, off, drive) in bands.items():
         lines += [f"gain_mission_db_{name} = {mission:.5g}", f"gain_test_db_{name} = {test:.5g}",
-                  f"icg_off_ua_{name} = {off:.4g}", f"idc_ua_{name} = {drive:.4g}", f"err_{name}_db = {abs(test - mission):.5g}"]
+                  f"vgs_off_v_{name} = {off:.4g}", f"idc_ua_{name} = {drive:.4g}", f"err_{name}_db = {abs(test - mission):.5g}"]
     (mission_lb, test_lb, *_), (mission_hb, test_hb, *_) = bands["lb"], bands["hb"]
     lines.append(f"diff_err_db = {abs((test_lb - test_hb) - (mission_lb - mission_hb)):.5g}")
     return lines
