@@ -5,11 +5,13 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds sky130A)
 endif
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
+PNG      := doc/fanif_selector_layout.png
 
-.PHONY: all netlists check test signoff pending clean clean-netlists
+.PHONY: all netlists layout layout-png check test signoff pending clean clean-netlists
 
 all: netlists
 	signoff sim signoff/fanif.toml switch --corner tt
@@ -31,10 +33,30 @@ build/netlist/%.spice: cells/%.sch | build/home/.xschem
 build/home/.xschem:
 	mkdir -p $@
 
+layout: build/layout/fanif_selector.gds
+
+# Magic runs in the output folder, where it writes the GDS and the .mag
+# files. A Tcl error leaves Magic at its prompt, so stdin is closed and the
+# GDS is checked afterwards.
+build/layout/fanif_selector.gds: layout/fanif_selector.tcl | build/home/.xschem
+	@rm -rf $(@D); mkdir -p $(@D)
+	cd $(@D) && HOME=$(CURDIR)/build/home magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > magic.log 2>&1
+	@grep -q '^Error\|invalid command\|^can.t ' $(@D)/magic.log && \
+	  { grep '^Error\|invalid command\|^can.t ' $(@D)/magic.log; exit 1; } || true
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "$@ was not written"; exit 1; }
+
+# The picture needs a Python with the klayout module, named by PYTHON_EXE.
+layout-png: $(PNG)
+
+$(PNG): build/layout/fanif_selector.gds scripts/layout_png.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

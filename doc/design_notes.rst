@@ -147,3 +147,14 @@ then gave 0.15 dB at ss_cold and 0.09 dB at tt, and the longer core also
 narrowed the gain over corners and supplies from 1.7 to 1.1 dB. The row
 gain_mc now holds 20 mismatch samples at ss_cold and ff_hot to the gain
 window in every CI run.
+
+13. Thick-oxide marker on the selector's tap rings
+==================================================
+
+The first selector layout failed the PDK's KLayout DRC at five places
+(hvi.1, thick-oxide marker narrower than 0.6 um), all on the tap rings around
+the arrays. The ring generator of the Magic PDK draws a 0.17 um 5 V p+
+diffusion, and the marker that Magic writes around it is too narrow where
+nothing else widens it. The layout script now paints each ring side 0.6 um
+wide before the generator adds its contacts, and `signoff run
+signoff/selector.toml` reports no DRC error.

@@ -31,20 +31,15 @@ xbias vdd vss ibias vbn vcg vsrc vtail vfol                          fanif_bias
 * ----------------------------------------------------------------------------
 * Routes of 200 to 400 um at 0.1 fF/um, and 0.15 pF for each pin with its pad
 * and ESD. These leave the netlist block by block as layouts are extracted.
+* The selector's own wiring (outp, outn, vbn, vcg, vsrc, lb, lbb) is in its
+* extraction, and only the pad and ESD estimates of its inputs stay.
 cw_inlb_p  inlb_p  vss  0.2p
 cw_inlb_n  inlb_n  vss  0.2p
 cw_inhb_p  inhb_p  vss  0.2p
 cw_inhb_n  inhb_n  vss  0.2p
-cw_outp    outp    vss  40f
-cw_outn    outn    vss  40f
 cw_out     out     vss  0.2p
-cw_vbn     vbn     vss  30f
-cw_vcg     vcg     vss  30f
-cw_vsrc    vsrc    vss  30f
 cw_vtail   vtail   vss  20f
 cw_vfol    vfol    vss  20f
-cw_lb      lb      vss  30f
-cw_lbb     lbb     vss  30f
 cw_enl     enl     vss  20f
 cw_enh     enh     vss  20f
 cw_test_in test_in vss  0.15p

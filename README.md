@@ -32,6 +32,16 @@ starts the core and sets the follower current and the cascode biases.
  ibias (20 uA) --> constant-gm core, cascoded mirrors --> vbn, vcg, vsrc, vtail, vfol
 ```
 
+The selector is drawn in Magic by layout/fanif_selector.tcl with the PDK's
+device generators. The four common-gate devices form one common-centroid row
+(A B C D D C B A, so the p and n legs of each band share a centroid), the four
+sinks form a second row in the same order, and the four load units sit
+between a dummy at each end with outp and outn alternating. Each array has
+its own 5 V tap ring to the single vss. The drain buses run in the top half of
+the common-gate row, and the source buses in its bottom half behind a vss
+shield, so every input bus crosses as many outp strips as outn strips.
+doc/fanif_selector_layout.png shows the drawn cell (about 97 um by 102 um).
+
 ## 2. Ports
 
 The IP has the following ports.
@@ -52,9 +62,11 @@ The IP has the following ports.
 ## 3. Results
 
 The figures below are the worst over the rows' corners and samples, from
-`signoff run signoff/fanif.toml` as .ci/run runs it on this revision. Every
-one comes from the schematic (xschem netlists of the leaves with estimated
-wire loads); no layout is drawn yet.
+`signoff run signoff/fanif.toml` as .ci/run ran it on the revision before the
+selector layout. Every one comes from the schematic (xschem netlists of the
+leaves with estimated wire loads). Since the selector layout, every bench of
+signoff/fanif.toml simulates the extracted selector, and the table has not
+been renewed by a whole run.
 
 | Row | Limit | Worst, schematic | Where |
 |---|---|---|---|
@@ -74,9 +86,38 @@ wire loads); no layout is drawn yet.
 | HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.8 dBc, missed | ss_cold |
 | Band switch-over to 0.1 dB (stretch) | 200 ns at most | 390 ns, missed | ss_cold |
 
-The model, the test sequencer, the selector layout and the datasheet are not
-built yet. They and the two missed stretch rows are listed in signoff/pending,
-which .ci/run prints, so the run ends SIGNOFF OPEN.
+The model, the test sequencer and the datasheet are not built yet. They, the
+two missed stretch rows and the test-mode rows are listed in signoff/pending,
+which .ci/run prints, so the run ends SIGNOFF OPEN. The testmode bench still
+saves the common-gate currents by the schematic's instance names, which the
+extracted selector does not have, so its rows give no value until it probes
+labelled nets instead.
+
+The selector layout is judged on its own by signoff/selector.toml. The next
+table gives its figures from `signoff run signoff/selector.toml` (DRC, LVS,
+the planted fault and the selector testbench at the five corners), and the
+whole circuit's ac testbench at tt from `signoff sim signoff/fanif.toml ac
+--corner tt`, both on the extracted selector (capacitance only). The selector
+testbench holds vcg and vsrc at their tt levels and feeds vbn from a diode
+at a fixed current, so its gain does not track the corners as the
+constant-gm core makes it do in the whole circuit.
+
+| Check or figure | Limit | Extracted selector | Where |
+|---|---|---|---|
+| DRC (KLayout deck and Magic rules) | no error | no error | |
+| LVS against build/netlist/fanif_selector.spice | match | match | |
+| Planted fault layout_drop_rl | fails LVS | fails LVS (outp load W = 2 against 4) | |
+| Rejection at 50 MHz at the drains, selector alone | 50 dB at least | 59.71 dB (schematic: 134.9 dB at tt) | ss_hot |
+| Gain at 50 MHz at the drains, selector alone | printed | 13.11 to 15.87 dB (14.62 dB at tt) | ff_hot, ss_cold |
+| Gain at 50 MHz, whole circuit, either band | 12 to 16 dB | 14.23 dB (schematic: 14.24 dB) | tt |
+| Flatness, 10 to 100 MHz, whole circuit | 1 dB at most | 0.34 dB (schematic: 0.27 dB) | tt |
+| Off-channel rejection at 50 MHz, whole circuit | 40 dB at least | 60.68 dB (schematic: 135.1 dB) | tt, high band |
+
+The rejection of the extracted selector is set by each common-gate device's
+own drain-to-source strip capacitance (about 27 fF from each input to its own
+drain against 4.4 fF to the other drain), which the schematic's models do
+not hold. The whole circuit has not been run on the extracted selector at
+the other four corners.
 
 ## 4. Building and testing
 
@@ -84,12 +125,15 @@ The project needs `signoff`, the machine's tested sign-off command, which
 judges every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, signoff/pending. The project also needs xschem,
-ngspice, GNU make and Python 3 with numpy, scipy and pytest (installed by
-.ci/run into build/venv).
+Magic, ngspice, GNU make and Python 3 with numpy, scipy and pytest (installed
+by .ci/run into build/venv). The layout picture needs a Python with KLayout's
+module, named by PYTHON_EXE.
 
 | Command | Does |
 |---|---|
 | `make` | Netlists the xschem leaves into build/netlist, then runs the switch testbench at tt |
+| `make layout` | Draws the selector in Magic into build/layout/fanif_selector.gds |
+| `make layout-png` | Redraws doc/fanif_selector_layout.png from that GDS |
 | `make check` | The test command: pytest on the measurement scripts, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 .ci/run installs what it uses, then runs `make check` from a clean netlist
@@ -103,11 +147,13 @@ The repository is laid out as follows.
 |---|---|
 | cells/ | Leaf cells as xschem schematics, one block a file |
 | netlist/fanif.spice | Top level with the estimated wire loads |
+| layout/ | Magic Tcl script of the selector layout |
+| scripts/ | Script that draws the layout picture |
 | benches/ | ngspice testbenches, one for each row group |
 | fanif_meas/ | Measurement scripts that the testbenches call after ngspice |
-| tests/ | pytest tests of the measurement scripts, inputs in tests/cases/ |
+| tests/ | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
-| doc/ | Design review and design notes |
+| doc/ | Design review, design notes and the selector layout picture |
 
 ## 6. Reference
 
