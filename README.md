@@ -96,11 +96,11 @@ labelled nets instead.
 The selector layout is judged on its own by signoff/selector.toml. The next
 table gives its figures from `signoff run signoff/selector.toml` (DRC, LVS,
 the planted fault and the selector testbench at the five corners), and the
-whole circuit's ac testbench at tt from `signoff sim signoff/fanif.toml ac
---corner tt`, both on the extracted selector (capacitance only). The selector
-testbench holds vcg and vsrc at their tt levels and feeds vbn from a diode
-at a fixed current, so its gain does not track the corners as the
-constant-gm core makes it do in the whole circuit.
+whole circuit's ac testbench from `signoff sim signoff/fanif.toml ac --corner
+C --samples 0` at each of the five corners, both on the extracted selector
+(capacitance only). The selector testbench holds vcg and vsrc at their tt
+levels and feeds vbn from a diode at a fixed current, so its gain does not
+track the corners as the constant-gm core makes it do in the whole circuit.
 
 | Check or figure | Limit | Extracted selector | Where |
 |---|---|---|---|
@@ -109,15 +109,17 @@ constant-gm core makes it do in the whole circuit.
 | Planted fault layout_drop_rl | fails LVS | fails LVS (outp load W = 2 against 4) | |
 | Rejection at 50 MHz at the drains, selector alone | 50 dB at least | 59.71 dB (schematic: 134.9 dB at tt) | ss_hot |
 | Gain at 50 MHz at the drains, selector alone | printed | 13.11 to 15.87 dB (14.62 dB at tt) | ff_hot, ss_cold |
-| Gain at 50 MHz, whole circuit, either band | 12 to 16 dB | 14.23 dB (schematic: 14.24 dB) | tt |
-| Flatness, 10 to 100 MHz, whole circuit | 1 dB at most | 0.34 dB (schematic: 0.27 dB) | tt |
-| Off-channel rejection at 50 MHz, whole circuit | 40 dB at least | 60.68 dB (schematic: 135.1 dB) | tt, high band |
+| Gain at 50 MHz, whole circuit, either band | 12 to 16 dB | 13.50 to 14.36 dB (14.23 dB at tt) | ff_hot, ss_cold |
+| Flatness, 10 to 100 MHz, whole circuit | 1 dB at most | 0.43 dB (0.34 dB at tt) | ss_hot |
+| Off-channel rejection at 50 MHz, whole circuit | 40 dB at least | 59.29 dB (60.68 dB at tt) | ss_hot, high band |
 
 The rejection of the extracted selector is set by each common-gate device's
 own drain-to-source strip capacitance (about 27 fF from each input to its own
 drain against 4.4 fF to the other drain), which the schematic's models do
-not hold. The whole circuit has not been run on the extracted selector at
-the other four corners.
+not hold. The same runs on the schematic read 14.24 dB of gain, 0.27 dB of
+flatness and 135.1 dB of rejection at tt. The ac testbench was also run
+with 20 mismatch samples at tt on the extracted selector (gain 13.97 to
+14.44 dB), but not at ss_cold and ff_hot, the corners of the gain_mc row.
 
 ## 4. Building and testing
 
