@@ -173,3 +173,14 @@ analysis at the same corner and supply, the figure ends only when the tone is
 within 0.5 dB of that prediction, and the run fails if it never gets there.
 The core current at the end of the ramp is printed next to its
 operating-point value.
+
+15. Thick-oxide marker on the selector's tap rings
+==================================================
+
+The first selector layout failed the PDK's KLayout DRC at five places
+(hvi.1, thick-oxide marker narrower than 0.6 um), all on the tap rings around
+the arrays. The ring generator of the Magic PDK draws a 0.17 um 5 V p+
+diffusion, and the marker that Magic writes around it is too narrow where
+nothing else widens it. The layout script now paints each ring side 0.6 um
+wide before the generator adds its contacts, and `signoff run
+signoff/selector.toml` reports no DRC error.
