@@ -42,26 +42,22 @@ rload out 0 1k
 cload out 0 3p
 
 * ----------------------------------------------------------------------------
-* Fixture for the common-mode term: copies of the injector resistor into
-* either leg of the selected band, AC coupled, used in mission mode with the
+* Fixture for the common-mode term: copies of one injector path (resistors
+* and MIM) into either leg of the selected band, used in mission mode with the
 * real injector open. The copy on the n leg stands for the injector.
 * ----------------------------------------------------------------------------
 vfixi fixi_s 0 dc 0 ac {inj}
-xi1   fixi_s i1 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xi2   i1     i2 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xi3   i2     i3 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xi4   i3     i4 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xi5   i4     i5 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-cic   i5     inj_c 1u
+xi1   fixi_s i1 vdd sky130_fd_pr__res_high_po W=2 L=12.1
+xi2   i1     i2 vdd sky130_fd_pr__res_high_po W=2 L=12.1
+xi3   i2     i3 vdd sky130_fd_pr__res_high_po W=2 L=12.1
+xic   i3     inj_c  sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 rilb  inj_c  inlb_n {1e-3+(1-fix*band)*1e12}
 rihb  inj_c  inhb_n {1e-3+(1-fix*(1-band))*1e12}
 vfixo fixo_s 0 dc 0 ac {other}
-xo1   fixo_s o1 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xo2   o1     o2 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xo3   o2     o3 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xo4   o3     o4 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-xo5   o4     o5 vdd sky130_fd_pr__res_high_po W=2 L=10.9
-coc   o5     other_c 1u
+xo1   fixo_s o1 vdd sky130_fd_pr__res_high_po W=2 L=12.1
+xo2   o1     o2 vdd sky130_fd_pr__res_high_po W=2 L=12.1
+xo3   o2     o3 vdd sky130_fd_pr__res_high_po W=2 L=12.1
+xoc   o3     other_c  sky130_fd_pr__cap_mim_m3_1 W=23 L=23
 rolb  other_c inlb_p {1e-3+(1-fix*band)*1e12}
 rohb  other_c inhb_p {1e-3+(1-fix*(1-band))*1e12}
 

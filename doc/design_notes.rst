@@ -147,3 +147,68 @@ then gave 0.15 dB at ss_cold and 0.09 dB at tt, and the longer core also
 narrowed the gain over corners and supplies from 1.7 to 1.1 dB. The row
 gain_mc now holds 20 mismatch samples at ss_cold and ff_hot to the gain
 window in every CI run.
+
+13. Test-mode error at the fast, cold corner
+============================================
+
+With the fifth corner (ff, 5.0 V, -40 C, low resistors and capacitors) the
+test-mode gain read 15.39 dB against a mission gain of 13.72 dB, an error of
++1.67 dB against the 1.5 dB limit of the specification. The injector was five
+res_high_po units (W = 2 um, L = 10.9 um) and a 9.8 pF MIM, so its impedance
+at 20 MHz was almost all poly. res_high_po is 15% low in its low corner and a
+further 3.5% low at -40 C, and the injector ratio followed it. The
+amplifier's own error terms were small beside it.
+
+One injector path alone (resistors, MIM and the switch on, source end held at
+1.0 V) was run in a plain ngspice AC deck on the PDK models at each corner.
+The MIM has no temperature coefficient, and its low corner goes with the
+resistor's low corner, so its reactance rises where the poly falls. A path
+whose MIM carries about half of |Zinj| therefore spreads far less. A scan of
+unit count, unit length and MIM size settled on three units of W = 2 um,
+L = 12.1 um and a 23 x 23 um MIM (1.07 pF), whose typical |Zinj| of 9.91 kohm
+is close to the old 9.94 kohm, so the tester's stimulus level is unchanged.
+The change of |Zs|/|Zinj| from its typical value is given below for both
+paths (AC run of the path alone, schematic devices).
+
+======= ======================== =========================
+Corner  Five units, 9.8 pF (dB)  Three units, 1.07 pF (dB)
+======= ======================== =========================
+tt      0                        0
+ss_cold -0.85                    +0.09
+ss_hot  -1.37                    -0.22
+ff_hot  +1.03                    -0.28
+ff_cold +1.53                    -0.11
+======= ======================== =========================
+
+The nominal ratio in fanif_meas/testmode.py is now |100 - j15.9| ohm over
+|6579 - j7415| ohm, the typical path at 20 MHz, 27 C and 5.0 V from the same
+AC run (-39.82 dB, against -39.84 dB before). The fixture copies in the
+testmode bench are now three units and the same MIM, in place of five units
+and an ideal 1 uF capacitor.
+
+This was the first attempt, and it met every test-mode row. The figures below
+come from ``signoff sim signoff/fanif.toml testmode`` at each corner on the
+schematic with estimated wire loads, without mismatch. The signed error is
+test-mode gain minus mission-mode gain, and the rows judge its magnitude.
+
+======= ================ ================ =========== ===================
+Corner  Error, LB (dB)   Error, HB (dB)   Diff. (dB)  cm_term, LB/HB (dB)
+======= ================ ================ =========== ===================
+tt      +0.144           +0.144           1e-7        0.159
+ss_cold +0.254           +0.254           8e-8        0.164
+ss_hot  +0.048           +0.048           9e-8        0.272
+ff_hot  -0.107           -0.107           9e-10       0.183
+ff_cold +0.052           +0.052           8e-9        0.174
+======= ================ ================ =========== ===================
+
+With 10 mismatch samples the error read 0.109 to 0.166 dB at tt and 0.018 to
+0.076 dB at ff_cold, and the band difference error 0.022 dB and 0.015 dB at
+most. The ac bench at tt and ff_cold gave the same gain, flatness and
+rejection as the previous revision to five digits (14.240 and 13.691 dB at
+50 MHz). The isolation bench read 73.1 dB at tt, 63.4 dB at ss_hot and
+63.1 dB at ff_cold, against 62.3 dB at ss_hot and 64.5 dB at ff_cold on the
+previous revision. Both benches were run with ``signoff sim`` on the
+schematic, without mismatch. The smaller MIM also takes about a ninth of the
+old charge from the source node when the switch closes. Each MIM's bottom
+plate must sit on the switch side, where the pair's source node shunts its
+parasitic capacitance.

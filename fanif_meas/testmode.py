@@ -12,10 +12,14 @@ SOURCE_VPP = 0.02            # differential IF source, open circuit, peak
 SOURCE_OHMS = 50             # test_in source resistance
 MISSION = (0.6e-6, 1.0e-6)
 TEST = (1.6e-6, 2.0e-6)
-# Nominal injector ratio: |100 - j15.92| ohm over 9.94 kohm, the magnitude of
-# the injector path (resistors, blocking capacitor and switch) at 20 MHz, tt,
-# 27 C, 5.0 V.
-RATIO = abs(complex(100, -1 / (2 * math.pi * TONE * 0.5e-9))) / 9937
+# Nominal injector ratio |Zs|/|Zinj| at 20 MHz. Zs is the 100 ohm source leg
+# with its 0.5 nF capacitor. Zinj is one injector path (three res_high_po
+# units, the 23 x 23 um MIM and the switch on), taken from an AC run of that
+# path alone on the schematic devices at tt, 27 C, 5.0 V, with the switch
+# source held at 1.0 V.
+SOURCE_LEG = complex(100, -1 / (2 * math.pi * TONE * 0.5e-9))
+INJECTOR = complex(6579, -7415)
+RATIO = abs(SOURCE_LEG) / abs(INJECTOR)
 CURRENTS = {name: f"@m.xdut.xsel.x{name}.msky130_fd_pr__nfet_g5v0d10v5[id]" for name in ("m1", "m2", "m3", "m4")}
 OFF = {"lb": ("m3", "m4"), "hb": ("m1", "m2")}
 

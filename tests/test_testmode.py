@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_testmode.py : test-mode gain against mission-mode gain
 # ----------------------------------------------------------------------------
+import math
+
 import numpy as np
 import pytest
 
@@ -46,6 +48,11 @@ def test_error_and_difference_both_orders(tmp_path):
     assert result["diff_err_db"] == pytest.approx(1.5, abs=0.03)
     swapped = {name.strip(): float(value) for name, value in (line.split("=") for line in figures({"hb": hb, "lb": lb}))}
     assert swapped["diff_err_db"] == pytest.approx(result["diff_err_db"])
+
+
+def test_nominal_ratio():
+    # |100 - j15.92| ohm over |6579 - j7415| ohm
+    assert 20 * math.log10(RATIO) == pytest.approx(-39.815, abs=0.005)
 
 
 def test_wrong_injector_fails(tmp_path):

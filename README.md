@@ -3,8 +3,8 @@
 fanif is the IF selector and ADC driver of a wideband FMCW radar receiver on
 SKY130. It takes the low-band or the high-band mixer output (10 to 100 MHz),
 amplifies it by 14 dB with a flat response, and drives one single-ended ADC
-input loaded with 1 kohm in parallel with 3 pF. A resistive test injector lets
-the production tester prove both paths without an RF source. The IP runs from
+input loaded with 1 kohm in parallel with 3 pF. An RC test injector lets the
+production tester prove both paths without an RF source. The IP runs from
 3.0 to 5.0 V over -40 to 85 C, with a 1.8 V +-10% logic supply.
 
 ## 1. Design
@@ -22,12 +22,21 @@ same res_high_po unit as the loads, so 1/gm of both pairs follows the
 resistors and the gain is close to a resistor ratio. The bench current ibias
 starts the core and sets the follower current and the cascode biases.
 
+In test mode, test_in drives the n-leg source node of the latched band
+through three res_high_po units (6.6 kohm), a 1.07 pF MIM capacitor and an
+NMOS switch at the pair end, about 9.9 kohm in all at 20 MHz. The MIM carries
+about half of that impedance. Its corner moves against the poly's, and it has
+no temperature coefficient, so the injector ratio spreads far less over the
+corners than a resistor's (fanif design notes, section 13). The MIM also keeps
+a 0 V test_in from drawing DC from the source node, and the deselected
+injector's switch is open.
+
 ```
  inlb_p/n --> CG pair LB --+                                  +----------+
    (0.5 nF off-chip)  sinks|  shared RL --> degenerated pair-->| follower |--> out
  inhb_p/n --> CG pair HB --+                  RD / RS, tails   +----------+   1 kohm || 3 pF
                  ^    ^
- test_in --> injector: Rinj into the n leg of each pair, switched at the pair end
+ test_in --> injector: R + MIM into the n leg of each pair, switched at the pair end
  sel_lb, test_en (vddl) --> decode, injector latch --> level shifters --> switches
  ibias (20 uA) --> constant-gm core, cascoded mirrors --> vbn, vcg, vsrc, vtail, vfol
 ```
