@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_testmode.py : test-mode gain against mission-mode gain
 # ----------------------------------------------------------------------------
+import math
+
 import numpy as np
 import pytest
 
@@ -57,6 +59,11 @@ def test_error_and_difference_both_orders(tmp_path):
 def test_deselected_pair_gate_drive(tmp_path, name, gate):
     write_band(tmp_path / f"testmode_{name}", name, off_gate=gate)
     assert band(tmp_path / f"testmode_{name}", name)[2] == pytest.approx(gate - 0.37, abs=1e-3)
+
+
+def test_nominal_ratio():
+    # |100 - j15.92| ohm over |6579 - j7415| ohm
+    assert 20 * math.log10(RATIO) == pytest.approx(-39.815, abs=0.005)
 
 
 def test_wrong_injector_fails(tmp_path):
