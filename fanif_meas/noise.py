@@ -142,6 +142,8 @@ def report(band, devices, totals, kinds):
     lines += [f"{band}_{name}_nv = {scale * math.sqrt(power):.4g}" for name, power in sorted(groups.items())]
     (instance, device), power = max(devices.items(), key=lambda item: item[1])
     lines.append(f"{band}_worst_{instance}_{device}_nv = {scale * math.sqrt(power):.4g}")
+    name, power = max(groups.items(), key=lambda item: item[1])
+    lines.append(f"{band}_worst_group_{name}_nv = {scale * math.sqrt(power):.4g}")
     lines.append(f"vn_{band}_nv = {2e9 * math.sqrt(totals['inoise_spectrum']):.5g}")
     return lines
 

@@ -85,7 +85,8 @@ def test_worst_contributor_either_order(tmp_path, larger):
         text = text.replace("onoise_spectrum = 2.5", "onoise_spectrum = 3.5")
     (tmp_path / "case.txt").write_text(text)
     worst = [name for name in figures(tmp_path / "case.txt") if "_worst_" in name]
-    assert worst == ["lb_worst_" + larger.replace(".x", "_") + "_nv"]
+    group = "cg_pairs" if larger == "xsel.xm1" else "tails"
+    assert worst == ["lb_worst_" + larger.replace(".x", "_") + "_nv", f"lb_worst_group_{group}_nv"]
 
 
 def test_unknown_instance_fails(tmp_path):
