@@ -81,8 +81,8 @@ def test_contributor_missing_from_selector_netlist(tmp_path):
 def test_worst_contributor_either_order(tmp_path, larger):
     text = (CASES / "contributors_small.txt").read_text()
     if larger == "xamp.xm3":
-        text = text.replace("xamp.xm3.msky130_fd_pr__nfet_g5v0d10v5 = 4.0", "xamp.xm3.msky130_fd_pr__nfet_g5v0d10v5 = 14.0")
-        text = text.replace("onoise_spectrum = 2.5", "onoise_spectrum = 3.5")
+        text = text.replace("xamp.xm3.msky130_fd_pr__nfet_g5v0d10v5 = 4.0", "xamp.xm3.msky130_fd_pr__nfet_g5v0d10v5 = 24.0")
+        text = text.replace("onoise_spectrum = 2.5", "onoise_spectrum = 4.5")
     (tmp_path / "case.txt").write_text(text)
     worst = [name for name in figures(tmp_path / "case.txt") if "_worst_" in name]
     group = "cg_pairs" if larger == "xsel.xm1" else "tails"
