@@ -136,24 +136,24 @@ C {devices/lab_pin.sym} 500 900 0 0 {name=l77 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 540 930 0 1 {name=l78 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 900 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {start-up kick into the mirror} 460 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 900 0 0 {name=M20 W=40 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 900 0 0 {name=M20 W=80 L=4 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 860 930 0 1 {name=l80 sig_type=std_logic lab=p20}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l81 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 860 870 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 900 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {sink bias mirror} 780 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 900 0 0 {name=M21 W=20 L=1 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {sink bias mirror, twice the core current} 780 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 900 0 0 {name=M21 W=40 L=1 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1180 930 0 1 {name=l84 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1140 900 0 0 {name=l85 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1180 870 0 1 {name=l86 sig_type=std_logic lab=p20}
 C {devices/lab_pin.sym} 1180 900 0 1 {name=l87 sig_type=std_logic lab=vdd}
 T {cascode} 1100 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 900 0 0 {name=M22 W=7.5 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 900 0 0 {name=M22 W=15 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1500 870 0 1 {name=l88 sig_type=std_logic lab=ndiode}
 C {devices/lab_pin.sym} 1460 900 0 0 {name=l89 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1500 930 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 900 0 1 {name=l91 sig_type=std_logic lab=vss}
-T {sink diode, a twentieth of a sink at its length, so that the ratio holds over corners} 1420 950 0 0 0.2 0.2 {}
+T {sink diode, one sink finger at the sink length, so that the ratio of 10 holds over corners} 1420 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 900 0 0 {name=M23 W=40 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1820 930 0 1 {name=l92 sig_type=std_logic lab=p23}
 C {devices/lab_pin.sym} 1780 900 0 0 {name=l93 sig_type=std_logic lab=n2}
@@ -262,9 +262,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2100 0 0 {name=C3 W=30 L=30 model=cap_mim_
 C {devices/lab_pin.sym} 200 2070 0 1 {name=l158 sig_type=std_logic lab=vsrc}
 C {devices/lab_pin.sym} 200 2130 0 1 {name=l159 sig_type=std_logic lab=vss}
 T {1.8 pF on the hold line} 140 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2100 0 0 {name=M34 W=15 L=0.7 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2100 0 0 {name=M34 W=30 L=0.7 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 2070 0 1 {name=l160 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 500 2100 0 0 {name=l161 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 540 2130 0 1 {name=l162 sig_type=std_logic lab=ndiode}
 C {devices/lab_pin.sym} 540 2100 0 1 {name=l163 sig_type=std_logic lab=vss}
-T {sink diode cascode, a CG device at its density, holds the diode drain at the sink drain level} 460 2150 0 0 0.2 0.2 {}
+T {sink diode cascode, two CG fingers at their density, holds the diode drain at the sink drain level} 460 2150 0 0 0.2 0.2 {}

@@ -250,7 +250,7 @@ schematic, without mismatch. The smaller MIM also takes about a ninth of the
 old charge from the source node when the switch closes. Each MIM's bottom
 plate must sit on the switch side, where the pair's source node shunts its
 parasitic capacitance.
-=======
+
 17. Sink mirror ratio over corners
 ==================================
 
@@ -258,105 +258,86 @@ The sinks (150/1 um) and the vsrc sink XM33 (15/1 um) mirrored a 30/4 um
 diode whose drain sat at its own gate, about 1.1 V, while the sink drains sit
 at the common-gate source level (0.36 V at ss_cold). The different length and
 drain voltage left the ratio of sink current to diode current free to move
-with the corner, by -10% to +10% about its middle. This current is not
-controlled by the constant-gm core.
+with the corner, from 19.9 to 24.3. This current is not controlled by the
+constant-gm core.
 
-The diode M22 is now 7.5/1 um, a twentieth of a sink at the sinks' length.
-Its drain is held at the common-gate source level by a cascode M34 (15/0.7 um,
-gate on vcg), which copies a common-gate device at its current density, and
-vbn is taken from the cascode's drain. The diode's single 7.5 um finger falls
-in another width bin of the model than the sinks' 15 um fingers, so the ratio
-reads 21.2 at tt rather than 20. The sink current at tt is 1.00 mA, the
-value that the gain budget assumes. The ratio is now held by the rows
-mirror_lb and mirror_hb (20.6 to 21.8).
+The diode M22 now has the sinks' length, and its drain is held at the
+common-gate source level by a cascode M34 (gate on vcg), which copies a
+common-gate device at its current density; vbn is taken from the cascode's
+drain. The first attempt made M22 a single 7.5/1 um finger, a twentieth of a
+sink. It held the ratio within 20.90 to 21.51 over the corners, but the
+7.5 um finger falls in another width bin of the model than the sinks' 15 um
+fingers, so the ratio read 21.2 rather than 20, its area was 7.5 um², and
+the switch-over at ff_hot and 3.0 V (a stretch row) slowed from 295 ns to
+605 ns while vcg recovered from charging the new band's gate line.
 
-The table below gives the mirror bench (schematic, ``signoff sim`` at each
-corner) before and after the change. The ratio is the same in both bands.
+The second attempt, which stands, makes M22 one sink finger (15/1 um), so
+the ratio is 10 by geometry and in the same width bin. The sink bias mirror
+M20 (80/4 um) and its cascode M21 (40/1 um) now carry twice the core current
+into it, and M34 is 30/0.7 um, two common-gate fingers, so that it keeps the
+common-gate current density at the doubled current. The rows mirror_lb and
+mirror_hb hold the ratio within 9.7 to 10.3.
+
+The table below gives the mirror bench (``signoff sim signoff/fanif.toml
+mirror`` at each corner, extracted selector, the rest schematic, no
+mismatch) before the change and with the 15/1 um diode. The ratio is the
+same in both bands.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Ratio before
-     - Ratio after
-     - Sink current before (mA)
-     - Sink current after (mA)
-     - Sink and diode drain after (V)
+     - Ratio, 30/4 diode
+     - Ratio, 15/1 diode
+     - Sink current, 30/4 diode (mA)
+     - Sink current, 15/1 diode (mA)
+     - Sink and diode drain, 15/1 diode (V)
    * - tt
      - 22.04
-     - 21.18
+     - 10.09
      - 1.042
-     - 1.001
-     - 0.572, 0.551
+     - 0.954
+     - 0.576, 0.551
    * - ss_cold
      - 19.90
-     - 21.51
+     - 10.05
      - 0.548
-     - 0.592
-     - 0.361, 0.355
+     - 0.554
+     - 0.364, 0.356
    * - ss_hot
      - 20.35
-     - 21.20
+     - 10.04
      - 0.941
-     - 0.980
-     - 0.633, 0.627
+     - 0.928
+     - 0.638, 0.627
    * - ff_hot
      - 23.06
-     - 20.90
+     - 10.06
      - 1.842
-     - 1.670
-     - 0.846, 0.815
+     - 1.608
+     - 0.851, 0.814
    * - ff_cold
      - 24.31
-     - 21.17
+     - 10.15
      - 1.102
-     - 0.960
-     - 0.462, 0.443
+     - 0.921
+     - 0.465, 0.443
 
-The loop from vbn through M22 and M34 back to vbn has its dominant pole on
-the 20 pF at vbn and its second pole at the diode drain, a few fF behind the
-source of M34. In the mirror bench the impedance of vbn rises nowhere above
-its low-frequency value from 1 kHz to 1 GHz, and a 1 uA step into vbn
-settles without overshoot (at most 0.03%) at every corner. A ramp of vdd and
-ibias from zero brings the diode current to its operating-point value at
-every corner. The powerup bench settles in 0.49 us at tt (0.20 us before)
-and 1.12 us at ss_cold (1.09 us before).
+With 20 mismatch samples at tt (same bench, ``--samples 20``) the ratio
+spans 9.81 to 10.25 with a sigma of 0.12, so the 3% window sits about 2.5
+sigma from the mean. The loop from vbn through M22 and M34 back to vbn has
+its dominant pole on the 20 pF at vbn and its second pole at the diode drain.
+In the mirror bench the impedance of vbn rises nowhere above its
+low-frequency value from 1 kHz to 1 GHz, a 1 uA step into vbn settles with
+at most 0.06% overshoot at every corner, and a ramp of vdd and ibias from
+zero brings the diode current to its operating-point value at every corner.
 
-Three effects of the change should be known. The old error leaned against
-the core's own gain spread (low sink current at ss_cold, high at ff_hot), so
-the gain at 50 MHz now spans 13.26 dB (ff_hot) to 14.59 dB (ss_cold) in the
-ac bench, against 13.50 to 14.39 dB before, about 0.025 dB for each percent
-of sink current. The diode's area fell from 120 to 7.5 um², so the ratio's
-sigma over 20 mismatch samples at tt rose from 0.10 to 0.34. At ff_hot M34
-keeps only 0.15 V above its saturation voltage (0.38 V across it), and the
-diode drain sits 31 mV below the sink drains there.
-
-The rows that depend on the sink current were run again on the schematic.
-The table below gives their worst figures, before and after.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row (bench)
-     - Before
-     - After
-   * - gain_mc (ac, 20 samples at ss_cold and ff_hot)
-     - 13.35 to 14.64 dB
-     - 13.05 to 14.84 dB
-   * - function_corners (switch, five corners, 3.0 and 5.0 V)
-     - 0.71 dB
-     - 0.86 dB (ss_cold, 5.0 V)
-   * - noise_lb, noise_hb (noise, tt)
-     - 3.243 nV/rtHz
-     - 3.253 nV/rtHz
-   * - swing_mc (swing_mc, ss_cold, 20 samples)
-     - 0.84 Vpp
-     - 0.842 Vpp
-   * - switch_settle, stretch (switch, ff_hot, 3.0 V)
-     - 295 ns
-     - 605 ns
-
-The switch-over at ff_hot and 3.0 V now waits for vcg, which recovers over
-about 0.5 us after it charges the new band's gate line. The cause was not
-traced further. The before figures of function_corners and swing_mc are
-those of the last full sign-off run.
+The old error leaned against the core's own gain spread (low sink current at
+ss_cold, high at ff_hot), so the gain now follows the core alone, about
+0.025 dB for each percent of sink current. The switch bench
+(``signoff sim signoff/fanif.toml switch`` at each corner, 3.0 and 5.0 V)
+gives a switch-over of 260 ns at tt, 325 ns at ss_cold, 315 ns at ss_hot,
+220 ns at ff_hot and 225 ns at ff_cold, against the 200 ns stretch row, and
+a worst gain error of 0.90 dB (ff_hot, 3.0 V) against 2 dB. The other rows
+that depend on the sink current are in the README's results table from the
+full run of this revision.
