@@ -6,15 +6,15 @@
 * Supplies, bias and band select
 * ----------------------------------------------------------------------------
 * vcg and vsrc are the levels of fanif_bias at tt (operating point of the
-* whole circuit, schematic). vbn comes from a diode of one twentieth of a
-* sink carrying 52 uA, so that every corner runs near the 1.04 mA that the
-* whole circuit sets at tt.
+* whole circuit, extracted selector). vbn comes from a diode of one sink
+* finger carrying 95 uA, as in fanif_bias, so that every corner runs near the
+* 0.95 mA that the whole circuit sets at tt.
 vdd   vdd   0    {vdd}
 vcg   vcg   0    1.696
-vsrc  vsrc  0    0.574
-ibn   vdd   vbn  52u
-xbn   vbn   vbn  0  0  sky130_fd_pr__nfet_g5v0d10v5 L=1 W=7.5 nf=1
-+ ad=2.175 as=2.175 pd=15.58 ps=15.58 nrd=0.0387 nrs=0.0387
+vsrc  vsrc  0    0.581
+ibn   vdd   vbn  95u
+xbn   vbn   vbn  0  0  sky130_fd_pr__nfet_g5v0d10v5 L=1 W=15 nf=1
++ ad=4.35 as=4.35 pd=30.58 ps=30.58 nrd=0.0193 nrs=0.0193
 vlb   lb    0    {vdd}
 vlbb  lbb   0    0
 

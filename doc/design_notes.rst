@@ -341,3 +341,59 @@ gives a switch-over of 260 ns at tt, 325 ns at ss_cold, 315 ns at ss_hot,
 a worst gain error of 0.90 dB (ff_hot, 3.0 V) against 2 dB. The other rows
 that depend on the sink current are in the README's results table from the
 full run of this revision.
+
+18. Crossed corners
+===================
+
+Each block's shortest bench (ac, testmode, switch, powerup, mirror, outdc,
+noise) was run once, outside CI and without mismatch, at twelve corners that
+cross the five locked ones within the specification's ranges (3.0 to 5.0 V,
+-40 to 85 C, the kit's process, resistor and capacitor corners), with the
+selector extracted and the rest schematic: ss at 5.0 V cold and hot, ff at
+3.0 V cold and hot, ss with low resistors and capacitors at 3.0 V cold and
+hot, ff with high resistors and capacitors (5.0 V cold, 3.0 V hot), tt with
+high resistors and capacitors at 3.0 V and -40 C, tt with low ones at 5.0 V
+and 85 C, sf at 3.0 V and 85 C with high resistors and low capacitors, and fs
+at 5.0 V and -40 C with low resistors and high capacitors. The testmode bench
+was then run at six more corners where the resistor and capacitor corners
+move apart (low resistors with high capacitors, and the reverse). The
+configuration was a scratch copy of the sign-off configuration with those
+corners in place of the locked ones, run with ``signoff sim ... --corner C
+--samples 0``.
+
+Gain (13.04 to 14.56 dB), flatness (0.49 dB at most), rejection (59.3 dB at
+least), noise (4.07 nV/rtHz at most), power-up (1.22 us at most), the mirror
+ratio (10.04 to 10.23), the switch gain error (0.90 dB at most), the
+deselected pair's gate-source voltage (-0.37 V at most) and the test-mode
+band difference (0.001 dB at most) met their rows at every crossed corner.
+Three things did not.
+
+* Test mode at 3.0 V, 85 C with low resistors and ss devices: the error is
+  1.79 dB with low capacitors and 3.06 dB with high capacitors, against
+  1.5 dB. The mission gain is right (13.56 dB); the one-leg injection's
+  common-mode half reaches the output (its term reads 2.08 dB against 0.27 dB
+  at ss_hot). The constant-gm core's current goes as 1/(mu R^2), so with
+  low resistors and hot devices the degenerated pair's tails carry 1.1 mA
+  (0.70 mA at ss_hot), the load drops grow as 1/(mu R), and the tails sit at
+  0.64 V against a saturation voltage of 0.76 V. In triode they no longer
+  reject the common mode. A scratch run with the tails and their diode twice
+  as wide saturated them and brought the error to 1.11 dB, but the tail
+  current rose to 1.19 mA, the output fell to 0.77 V and the mission gain
+  fell 0.8 dB, so it was not taken. A mend needs headroom in the two gain
+  stages at 3.0 V that does not shrink as 1/(mu R): for example less overdrive
+  in the common-gate pair, or a tail current that goes as 1/R.
+* Test mode with the resistor and capacitor corners apart: with low
+  resistors and high capacitors the injector's impedance falls in both of
+  its halves, and the error reads 1.39 dB at tt, ff and fs, 5.0 V, -40 C,
+  within 0.11 dB of the row. The MIM share of design note 16 cancels the
+  poly's spread only where both passives move the same way, as at the locked
+  corners.
+* Output DC level at 3.0 V, 85 C with low resistors: 0.856 V (ss) and
+  0.883 V (ff) against the 0.9 V of the assumed ADC window, for the same
+  reason as the first case.
+
+The band switch-over (a stretch row) read up to 660 ns at 3.0 V, 85 C with
+low resistors (ff and ss) and at tt, 5.0 V, 85 C with low resistors, against
+325 ns at the locked corners. The three misses are on the list of open items
+under crossed_corners; no row of the sign-off configuration runs these
+corners, since its corners are the locked five.

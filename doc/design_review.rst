@@ -31,7 +31,8 @@ or run that now covers each one. No requirement was eased.
      - Each injector is enabled with its own band only, and the deselected
        pair's common-gate line goes to vss.
      - testmode_lb, testmode_hb, testmode_diff; offpair_lb and offpair_hb
-       hold the deselected pair's current below 1 uA.
+       hold the deselected pair's gate-source voltage at most 0.49 V
+       (1 uA at ff_hot in one schematic run).
    * - With a fixed bias current 1/gm of the input pairs moves against the
        load resistor over corners, and the gain spans more than the 4 dB
        window (11.4 dB at ff_hot).
@@ -174,3 +175,152 @@ negative contributor, the core's start-up in ramped transients at four
 corner and supply pairs, and vsrc matching the selected pair's sources within
 7 mV in steady state. Mismatch, swing, HD3, layout and the stability of the
 bias loops were not part of that review.
+
+4. Review of the first circuit
+==============================
+
+The first whole circuit was read as netlists and operating points, and its
+benches were run again at every corner, once with 10 mismatch samples at tt,
+and once at a corner that no bench had seen (ff, 5.0 V, -40 C, low resistors
+and capacitors). Every locked row was met on the schematic at the four
+locked corners of that time. The findings are numbered on from the first
+review of the plan. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8. ff, 5.0 V, -40 C, low resistors and capacitors: test-mode gain
+       15.39 dB against a mission gain of 13.72 dB, +1.67 dB against the
+       1.5 dB row. The error follows the injector's absolute value, which
+       res_high_po sets.
+     - Serious
+     - ff_cold is the fifth corner. Half of the injector's impedance is in
+       its MIM, whose spread is independent of the poly's and which has no
+       temperature coefficient (design note 16). The nominal ratio stays the
+       typical one at 27 C.
+     - testmode_lb, testmode_hb, testmode_diff at five corners,
+       testmode_diff_mc.
+   * - 9. A bias core that hangs at a tenth of its current gives a steady
+       tone about 15 dB low, and the power-up row, which compared the tone
+       with its own final level, passed it.
+     - Serious
+     - The figure ends only when the tone is within 0.5 dB of the level that
+       the same deck's AC gain predicts, and the run fails otherwise; the
+       core current at the end of the ramp is printed beside its
+       operating-point value (design note 14).
+     - powerup at five corners, either supply first; the measurement's test
+       with a steady tone 15 dB low, which must fail.
+   * - 10. The sink mirror ratio moved from 19.9 (ss_cold) to 23.1 (ff_hot):
+       1 um sinks mirrored a 4 um diode at another drain voltage.
+     - Moderate
+     - The diode is one sink finger at the sinks' length, its drain held at
+       the sinks' level by a cascode (design note 17); the ratio reads 10.04
+       to 10.15 over the corners.
+     - mirror_lb, mirror_hb (mirror bench) at five corners; gain_lb, gain_hb,
+       gain_mc on the extracted selector.
+   * - 11. On the schematic the rejection (125 to 143 dB) only shows that
+       the circuit is symmetric; on silicon the coupling of the off band's
+       routes to the outputs sets it.
+     - Serious for layout
+     - The selector is drawn (layout/fanif_selector.tcl), each band's inputs
+       routed symmetric with respect to outp and outn and away from them,
+       and every bench simulates its extraction (design note 15).
+     - rej_lb, rej_hb, flat_lb, flat_hb, noise_lb, noise_hb on the extracted
+       selector at five corners; the rejection row of the selector's own
+       sign-off configuration.
+   * - 12. The untrimmed output DC level had no measured spread, and the
+       sequencer's output-DC step needs a window.
+     - Moderate
+     - The outdc bench prints the level and its distance from vdd.
+     - outdc_low and outdc_high, 20 mismatch samples at five corners, both
+       bands; the spread is in the README.
+   * - 13. Margins left for later work: HD3 at ss_cold, the swing check at
+       0.84 Vpp over mismatch, the band switch-over against 200 ns.
+     - For later work
+     - None yet.
+     - The stretch rows hd3 and switch_settle, listed with their figures on
+       the list of open items; swing_mc.
+
+5. Review of the remaining plan
+===============================
+
+A reading of the first circuit's netlists and benches and of the remaining
+plan, by hand and with no simulation, reported three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14. The isolation steps cannot resolve 40 dB with a 10-bit ADC: a
+       tone below about 1 mV never moves a code, so a part with 25 to 30 dB
+       of isolation passes.
+     - Serious
+     - The sequencer's bench ADC gets seeded dither of about 1 LSB rms,
+       enough samples a step, and gain windows widened by the quantisation
+       error. Not built yet: the sequencer and its bench are on the list of
+       open items.
+     - sequencer_bench with bad parts at 30 dB (must fail) and 50 dB (must
+       pass), once built.
+   * - 15. The planted fault that drives only the high-band sinks from lb is
+       not caught: the high-band common-gate line stays at vss.
+     - Serious
+     - The fault swaps lb and lbb on the whole high-band half of the
+       selector, in its schematic and its layout script.
+     - The fault both_bands, which fails rej_lb (it reads near 0 dB).
+   * - 16. The testmode bench probed selector devices by instance name, and
+       the noise script grouped contributors by instance name; extraction
+       renumbers the devices.
+     - Serious for CI
+     - The testmode bench probes only nets labelled in the layout's top
+       cell, and the off-pair rows judge the deselected pair's gate-source
+       voltage (0.49 V passes 1 uA at ff_hot in one schematic run). The
+       noise script groups the selector's devices by model and channel
+       length, read from the run's netlist.
+     - testmode_lb, testmode_hb, testmode_diff, testmode_diff_mc,
+       offpair_lb, offpair_hb, noise_lb, noise_hb on the extracted selector;
+       the noise script's tests on a schematic and an extracted netlist.
+
+6. Cases of the second review of the plan
+=========================================
+
+Three further cases of the second review of the plan are covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Rows judged on the schematic selector miss what the layout adds
+       (coupling into the outputs, drain and gate-line capacitance).
+     - Serious
+     - The selector's entry in the sign-off configuration has its layout and
+       parasitics = "c", so every bench of every row simulates the
+       extraction; the estimated selector wire loads left the top netlist.
+     - Every row of the whole-circuit configuration, at five corners; the
+       selector's own configuration (DRC, LVS, rejection) and its planted
+       layout fault, which fails LVS.
+   * - Power-up judged against the tone's own final level passes a wrong
+       start-up state.
+     - Serious
+     - As finding 9.
+     - powerup, and the measurement's test with a steady tone 15 dB low.
+   * - An error row with only a maximum passes a large error of the other
+       sign (test mode reads low at ss_hot and high at ff_cold).
+     - Moderate
+     - Every error figure is a magnitude: the test-mode error, the band
+       difference error and the switch gain error.
+     - testmode_lb, testmode_hb, testmode_diff, testmode_diff_mc,
+       function_tt, function_corners; the measurement tests with unequal
+       values in both orders.

@@ -27,7 +27,7 @@ through three res_high_po units (6.6 kohm), a 1.07 pF MIM capacitor and an
 NMOS switch at the pair end, about 9.9 kohm in all at 20 MHz. The MIM carries
 about half of that impedance. Its corner moves against the poly's, and it has
 no temperature coefficient, so the injector ratio spreads far less over the
-corners than a resistor's (fanif design notes, section 13). The MIM also keeps
+corners than a resistor's (fanif design notes, section 16). The MIM also keeps
 a 0 V test_in from drawing DC from the source node, and the deselected
 injector's switch is open.
 
@@ -70,65 +70,91 @@ The IP has the following ports.
 
 ## 3. Results
 
-The figures below are the worst over the rows' corners and samples, from
-`signoff run signoff/fanif.toml` as .ci/run ran it on the revision before the
-selector layout. Every one comes from the schematic (xschem netlists of the
-leaves with estimated wire loads). Since the selector layout, every bench of
-signoff/fanif.toml simulates the extracted selector, and the table has not
-been renewed by a whole run.
+The figures below come from one `make check` run of the circuit of revision
+59f91e4 (2026-12-20, 8 cores): `signoff run signoff/fanif.toml` and `signoff
+run signoff/selector.toml`. In every bench of signoff/fanif.toml the selector
+is its extracted layout (device and wiring capacitance, no resistance) and
+the other leaves are their xschem schematics with junction areas; the top
+netlist keeps estimated loads for the pads and ESD only. signoff prints such
+a mixed netlist as "on the schematic", and names the leaves that stay
+schematic. Each row runs at the five locked corners (tt; ss at 3.0 V, -40 C
+and 85 C with high resistors and capacitors; ff at 5.0 V, 85 C and -40 C with
+low ones) unless its line says otherwise. Worst is over corners, bands and
+samples.
 
-| Row | Limit | Worst, schematic | Where |
-|---|---|---|---|
-| Gain at 50 MHz, either band | 12 to 16 dB | 13.50 to 14.39 dB | ff_hot, ss_cold |
-| Gain at 50 MHz, 20 mismatch samples | 12 to 16 dB | 13.35 to 14.64 dB | ff_hot, ss_cold |
-| Band switching, gain error from 14 dB, 3.0 and 5.0 V | 2 dB at most | 0.71 dB | ss_hot, 5.0 V |
-| Flatness, 10 to 100 MHz | 1 dB at most | 0.34 dB | ss_hot |
-| Off-channel rejection at 50 MHz | 40 dB at least | 124.9 dB | ss_hot |
-| Input-referred noise at 50 MHz | 6 nV/rtHz at most | 3.63 nV/rtHz | ff_hot |
-| Output swing at 1 dB compression, 3.0 V | 0.8 Vpp at least | 1.11 Vpp | ss_cold |
-| Swing check, 20 mismatch samples, ss_cold | 0.8 Vpp at least | 0.84 Vpp | sample 13 |
-| Test-mode gain against mission-mode gain | 1.5 dB at most | 1.17 dB | ff_hot |
-| Test-mode band difference error | 0.3 dB at most | 0.06 dB | tt, 10 samples |
-| Supply current, 5.0 V, 27 C | 15 mA at most | 8.70 mA | tt |
-| Power-up settling, either supply first | 5 us at most | 1.09 us | ss_cold |
-| Tester isolation steps, 20 MHz | 40 dB at least | 62.3 dB | ss_hot |
-| HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.8 dBc, missed | ss_cold |
-| Band switch-over to 0.1 dB (stretch) | 200 ns at most | 390 ns, missed | ss_cold |
+| Row | Limit | Worst, extracted selector | Where | Other corners |
+|---|---|---|---|---|
+| Gain at 50 MHz, either band | 12 to 16 dB | 13.15 dB | ff_hot | up to 14.39 dB (ss_cold), 14.01 dB at tt |
+| Gain at 50 MHz, 20 mismatch samples at ss_cold and ff_hot | 12 to 16 dB | 13.04 dB | ff_hot, sample 14 | up to 14.60 dB (ss_cold) |
+| Band switching, gain error from 14 dB, 3.0 and 5.0 V | 2 dB at most | 0.90 dB | ff_hot, 3.0 V | 0.13 dB at tt |
+| Flatness, 10 to 100 MHz | 1 dB at most | 0.43 dB | ss_hot | 0.34 dB at tt |
+| Off-channel rejection at 50 MHz | 40 dB at least | 59.25 dB | ss_hot, high band | 60.45 dB at tt |
+| Input-referred noise at 50 MHz | 6 nV/rtHz at most | 3.65 nV/rtHz | ff_hot | 3.26 nV/rtHz at tt |
+| Output swing at 1 dB compression, 3.0 V, ss_cold and ss_hot | 0.8 Vpp at least | 1.11 Vpp | ss_cold | |
+| Swing check, 20 mismatch samples, ss_cold | 0.8 Vpp at least | 0.848 Vpp | sample 6, high band | |
+| Test-mode gain against mission-mode gain | 1.5 dB at most | 0.251 dB | ss_cold | 0.037 dB (ss_hot) to 0.144 dB (tt) |
+| Test-mode band difference error | 0.3 dB at most | 1e-4 dB | ss_hot | |
+| Test-mode band difference error, 10 mismatch samples at tt | 0.3 dB at most | 0.036 dB | sample 1 | |
+| Deselected pair's gate-source voltage in test mode | 0.49 V at most | -0.37 V | ss_cold | |
+| Supply current, 5.0 V, 27 C | 15 mA at most | 8.56 mA | tt | |
+| Power-up settling, either supply first | 5 us at most | 1.26 us | ss_cold | 0.55 us at tt |
+| Tester isolation steps, 20 MHz | 40 dB at least | 58.95 dB | ff_hot, high band | |
+| Sink mirror ratio | 9.7 to 10.3 | 10.15 | ff_cold | 10.04 (ss_hot) |
+| Output DC level above vss, 20 mismatch samples, both bands | 0.9 V at least | 0.985 V | ss_hot, sample 13 | |
+| Output DC level below vdd, 20 mismatch samples, both bands | 0.9 V at least | 1.62 V | ss_cold, sample 19 | |
+| HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.1 dBc, missed | ff_hot, low band | |
+| Band switch-over to 0.1 dB (stretch) | 200 ns at most | 325 ns, missed | ss_cold | 220 ns (ff_hot) |
 
-The model, the test sequencer and the datasheet are not built yet. They, the
-two missed stretch rows and the test-mode rows are listed in signoff/pending,
-which .ci/run prints, so the run ends SIGNOFF OPEN. The testmode bench still
-saves the common-gate currents by the schematic's instance names, which the
-extracted selector does not have, so its rows give no value until it probes
-labelled nets instead.
+Every row of the transistor circuit is met. The model, the test sequencer
+and its flow, and the datasheet are not built yet; their rows, the two missed
+stretch rows and the misses at crossed corners (below) are listed in
+signoff/pending, which .ci/run prints, so the run ends SIGNOFF OPEN. The
+sign-off took 812 s for signoff/fanif.toml and 22 s for signoff/selector.toml
+in that run.
 
-The selector layout is judged on its own by signoff/selector.toml. The next
-table gives its figures from `signoff run signoff/selector.toml` (DRC, LVS,
-the planted fault and the selector testbench at the five corners), and the
-whole circuit's ac testbench from `signoff sim signoff/fanif.toml ac --corner
-C --samples 0` at each of the five corners, both on the extracted selector
-(capacitance only). The selector testbench holds vcg and vsrc at their tt
-levels and feeds vbn from a diode at a fixed current, so its gain does not
-track the corners as the constant-gm core makes it do in the whole circuit.
+The untrimmed output DC level over 20 mismatch samples, from the same run
+(outdc bench, extracted selector, both bands; the spread of one band is
+within 5 mV of the other's):
 
-| Check or figure | Limit | Extracted selector | Where |
-|---|---|---|---|
-| DRC (KLayout deck and Magic rules) | no error | no error | |
-| LVS against build/netlist/fanif_selector.spice | match | match | |
-| Planted fault layout_drop_rl | fails LVS | fails LVS (outp load W = 2 against 4) | |
-| Rejection at 50 MHz at the drains, selector alone | 50 dB at least | 59.71 dB (schematic: 134.9 dB at tt) | ss_hot |
-| Gain at 50 MHz at the drains, selector alone | printed | 13.11 to 15.87 dB (14.62 dB at tt) | ff_hot, ss_cold |
-| Gain at 50 MHz, whole circuit, either band | 12 to 16 dB | 13.50 to 14.36 dB (14.23 dB at tt) | ff_hot, ss_cold |
-| Flatness, 10 to 100 MHz, whole circuit | 1 dB at most | 0.43 dB (0.34 dB at tt) | ss_hot |
-| Off-channel rejection at 50 MHz, whole circuit | 40 dB at least | 59.29 dB (60.68 dB at tt) | ss_hot, high band |
+| Corner | Output DC level (V) | Below vdd (V) |
+|---|---|---|
+| tt, 5.0 V | 2.99 to 3.08 | 1.92 to 2.01 |
+| ss_cold, 3.0 V | 1.31 to 1.38 | 1.62 to 1.69 |
+| ss_hot, 3.0 V | 0.985 to 1.071 | 1.93 to 2.01 |
+| ff_hot, 5.0 V | 2.63 to 2.74 | 2.26 to 2.37 |
+| ff_cold, 5.0 V | 3.17 to 3.25 | 1.75 to 1.83 |
 
-The rejection of the extracted selector is set by each common-gate device's
-own drain-to-source strip capacitance (about 27 fF from each input to its own
-drain against 4.4 fF to the other drain), which the schematic's models do
-not hold. The same runs on the schematic read 14.24 dB of gain, 0.27 dB of
-flatness and 135.1 dB of rejection at tt. The ac testbench was also run
-with 20 mismatch samples at tt on the extracted selector (gain 13.97 to
-14.44 dB), but not at ss_cold and ff_hot, the corners of the gain_mc row.
+The rows hold it 0.9 V inside either rail, which assumes an ADC that takes
+0.5 V to vdd - 0.5 V plus half of the 0.8 Vpp swing on either side.
+
+The selector's own sign-off, signoff/selector.toml, checks its layout alone:
+DRC (the PDK's KLayout deck and Magic's rules) with no error, LVS against its
+schematic netlist with a match, the planted fault layout_drop_rl (which fails
+LVS, as it must), and the selector bench at the five corners without
+mismatch. DRC ran without antenna rules, and without density rules, which
+signoff runs only on cells marked for them. The selector bench holds vcg and
+vsrc at their tt levels and feeds vbn from a diode at a fixed current, so its
+gain does not track the corners as the constant-gm core makes it do in the
+whole circuit. With the bench's bias set to the present sink diode (one
+sink finger at 95 uA), a second `signoff run signoff/selector.toml` of the
+same circuit read a rejection at 50 MHz at the common-gate drains of
+59.37 dB at worst (ss_hot) against 50 dB (59.71 dB with the bench's earlier
+bias, in the `make check` run). The same bench on
+the selector's schematic netlist, run once when the layout landed, read
+134.9 dB at tt, because every leakage path through the off pair is common to
+both legs on the schematic. On the extracted selector each common-gate
+device's own drain-to-source strip capacitance sets the figure (about 27 fF
+from each input to its own drain against 4.4 fF to the other drain).
+
+Each block's shortest bench was also run once outside CI, without mismatch
+and with the selector extracted, at twelve corners that cross the locked
+ones, and the testmode bench at six more where the resistor and capacitor
+corners move apart (design notes, section 18). Every row held except at
+3.0 V, 85 C with low resistors: there test mode reads 1.79 dB with ss
+devices and low capacitors and 3.06 dB with high capacitors, against 1.5 dB,
+and the output DC level 0.856 V (ss) and 0.883 V (ff), against 0.9 V. With
+low resistors and high capacitors at -40 C the test-mode error reads
+1.39 dB, within the row. These misses are listed in signoff/pending.
 
 ## 4. Building and testing
 
