@@ -74,6 +74,28 @@ proc to_spine {x y} {
   via2 $spine [expr {$y - 0.35}] [expr {$y + 0.35}] 0.8
 }
 
+# Contacts and gate strap of one array unit at x0, y. Contact j sits at
+# first + j * pitch from x0, with a via down from the bus of the j-th net. The
+# strap joins the bottom gate contacts, and each finger in fingers takes it
+# up to the gate bus.
+proc wire_unit {x0 y bus first pitch nets gate fingers} {
+  set j 0
+  foreach net $nets {
+    set x [expr {$x0 + $first + $pitch * $j}]
+    lassign [dict get $bus $net] y1 y2
+    via1 $x [expr {$y + $y1 + 0.05}] [expr {$y + $y2 - 0.05}]
+    incr j
+  }
+  set half [expr {-$first - 0.165}]
+  rect m1 [expr {$x0 - $half}] [expr {$y - 7.89}] [expr {$x0 + $half}] [expr {$y - 7.66}]
+  lassign [dict get $bus $gate] y1 y2
+  foreach i $fingers {
+    set x [expr {$x0 + $first + $pitch * ($i + 0.5)}]
+    rect m1 [expr {$x - 0.15}] [expr {$y + $y1}] [expr {$x + 0.15}] [expr {$y - 7.7}]
+    via1 $x [expr {$y + $y1 + 0.05}] [expr {$y + $y2 - 0.05}]
+  }
+}
+
 load fanif_selector -silent
 
 # ----------------------------------------------------------------------------
@@ -141,21 +163,11 @@ for {set k 0} {$k < 8} {incr k} {
   set x0 [expr {($k - 3.5) * $cg_pitch}]
   set unit [dict get $cg_net [lindex $pattern $k]]
   place fanif_selector_cg $x0 $cg_y
-
+  set nets {}
   for {set j 0} {$j <= 10} {incr j} {
-    set x [expr {$x0 - 4.95 + 0.99 * $j}]
-    set net [dict get $unit [expr {$j % 2 ? "drain" : "source"}]]
-    lassign [dict get $cg_bus $net] y1 y2
-    via1 $x [expr {$cg_y + $y1 + 0.05}] [expr {$cg_y + $y2 - 0.05}]
+    lappend nets [dict get $unit [expr {$j % 2 ? "drain" : "source"}]]
   }
-
-  rect m1 [expr {$x0 - 4.785}] [expr {$cg_y - 7.89}] [expr {$x0 + 4.785}] [expr {$cg_y - 7.66}]
-  lassign [dict get $cg_bus [dict get $unit gate]] y1 y2
-  foreach i {2 7} {
-    set x [expr {$x0 - 4.455 + 0.99 * $i}]
-    rect m1 [expr {$x - 0.15}] [expr {$cg_y + $y1}] [expr {$x + 0.15}] [expr {$cg_y - 7.7}]
-    via1 $x [expr {$cg_y + $y1 + 0.05}] [expr {$cg_y + $y2 - 0.05}]
-  }
+  wire_unit $x0 $cg_y $cg_bus -4.95 0.99 $nets [dict get $unit gate] {2 7}
 }
 
 ring -45.3 [expr {$cg_y - 8.7}] 45.3 [expr {$cg_y + 8.7}]
@@ -196,21 +208,11 @@ for {set k 0} {$k < 8} {incr k} {
   set x0 [expr {($k - 3.5) * $sink_pitch}]
   set unit [dict get $sink_net [lindex $pattern $k]]
   place fanif_selector_sink $x0 $sink_y
-
+  set nets {}
   for {set j 0} {$j <= 5} {incr j} {
-    set x [expr {$x0 - 3.225 + 1.29 * $j}]
-    set net [expr {$j % 2 ? "vss" : [dict get $unit drain]}]
-    lassign [dict get $sink_bus $net] y1 y2
-    via1 $x [expr {$sink_y + $y1 + 0.05}] [expr {$sink_y + $y2 - 0.05}]
+    lappend nets [expr {$j % 2 ? "vss" : [dict get $unit drain]}]
   }
-
-  rect m1 [expr {$x0 - 3.06}] [expr {$sink_y - 7.89}] [expr {$x0 + 3.06}] [expr {$sink_y - 7.66}]
-  lassign [dict get $sink_bus [dict get $unit gate]] y1 y2
-  foreach i {1 3} {
-    set x [expr {$x0 - 2.58 + 1.29 * $i}]
-    rect m1 [expr {$x - 0.15}] [expr {$sink_y + $y1}] [expr {$x + 0.15}] [expr {$sink_y - 7.7}]
-    via1 $x [expr {$sink_y + $y1 + 0.05}] [expr {$sink_y + $y2 - 0.05}]
-  }
+  wire_unit $x0 $sink_y $sink_bus -3.225 1.29 $nets [dict get $unit gate] {1 3}
 }
 
 ring -31.7 [expr {$sink_y - 8.7}] 31.7 [expr {$sink_y + 8.7}]
