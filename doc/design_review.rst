@@ -77,7 +77,10 @@ or run that now covers each one. No requirement was eased.
      - Moderate
      - Bisection from the AC gain in seven transients, one band a run.
      - The CI run, whose sign-off time .ci/run prints (122 and 142 s on
-       8 cores in two clean-clone runs of this design).
+       8 cores in two clean-clone runs of the first circuit; 825 s for the
+       whole-circuit configuration, with the extracted selector, mismatch at
+       five corners and the planted fault, and 881 s for all of .ci/run in
+       the clean-clone run of revision 2c44480).
 
 2. Second review of the plan
 ============================
@@ -220,7 +223,8 @@ review of the plan. No requirement was eased.
      - Moderate
      - The diode is one sink finger at the sinks' length, its drain held at
        the sinks' level by a cascode (design note 17); the ratio reads 10.04
-       to 10.15 over the corners.
+       to 10.15 over the corners (mirror bench, extracted selector, whole
+       sign-off run).
      - mirror_lb, mirror_hb (mirror bench) at five corners; gain_lb, gain_hb,
        gain_mc on the extracted selector.
    * - 11. On the schematic the rejection (125 to 143 dB) only shows that
@@ -275,7 +279,8 @@ plan, by hand and with no simulation, reported three cases.
      - Serious
      - The fault swaps lb and lbb on the whole high-band half of the
        selector, in its schematic and its layout script.
-     - The fault both_bands, which fails rej_lb (it reads near 0 dB).
+     - The fault both_bands, which fails rej_lb (-7e-5 dB in the fault's own
+       run, schematic leaves and extracted selector).
    * - 16. The testmode bench probed selector devices by instance name, and
        the noise script grouped contributors by instance name; extraction
        renumbers the devices.
