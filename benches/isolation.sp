@@ -7,16 +7,17 @@
 * ----------------------------------------------------------------------------
 * Supplies, bias and controls
 * ----------------------------------------------------------------------------
-* The steps of the tester, 1 us each: low-band gain (test_en rises with
-* sel_lb high and latches the low-band injector), low-band isolation (sel_lb
-* falls, test_en stays high), high-band gain (test_en falls and rises again
-* with sel_lb low), high-band isolation (sel_lb rises).
+* The steps of fanif_seq, 1 us each, in its own order. Every step takes
+* test_en low, sets sel_lb and raises test_en again, so the injector latches
+* the band that sel_lb then holds: low-band gain, high-band gain, low-band
+* isolation (latched on the low band, sel_lb falls 50 ns after test_en rises)
+* and high-band isolation (latched on the high band, sel_lb rises).
 vdd    vdd     0  {vdd}
 vddl   vddl    0  {vddl}
 iibias vdd     ibias  20u
-vsel   sel_s   0  pwl(0 {vddl} 1.1u {vddl} 1.101u 0 3.1u 0 3.101u {vddl})
+vsel   sel_s   0  pwl(0 {vddl} 1.05u {vddl} 1.051u 0 2.05u 0 2.051u {vddl} 2.15u {vddl} 2.151u 0 3.15u 0 3.151u {vddl})
 rsel   sel_s   sel_lb   50
-vten   ten_s   0  pwl(0 0 0.1u 0 0.101u {vddl} 2.1u {vddl} 2.101u 0 2.15u 0 2.151u {vddl})
+vten   ten_s   0  pwl(0 0 0.1u 0 0.101u {vddl} 1u {vddl} 1.001u 0 1.1u 0 1.101u {vddl} 2u {vddl} 2.001u 0 2.1u 0 2.101u {vddl} 3u {vddl} 3.001u 0 3.1u 0 3.101u {vddl})
 rten   ten_s   test_en  50
 vtin   tin_s   0  dc 0 sin(0 0.2 20e6)
 rtin   tin_s   test_in  50
@@ -41,7 +42,7 @@ cload out 0 3p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.25n 4.1u 0 0.25n
+tran 0.25n 4u 0 0.25n
 wrdata isolation v(out) v(xdut.enl) v(xdut.enh)
 .endc
 .end

@@ -4,10 +4,10 @@
 from .waves import MeasurementError, db, read_table, run_folder, tones, uniform
 
 TONE = 20e6
-# Each window starts 0.4 us after its step, as the sequencer waits before it
-# accumulates.
-STEPS = {"gain_lb": (0.5e-6, 0.9e-6), "isolation_lb": (1.5e-6, 1.9e-6),
-         "gain_hb": (2.55e-6, 2.95e-6), "isolation_hb": (3.5e-6, 3.9e-6)}
+# Steps in the order of fanif_seq. Each window starts 0.4 us after the last
+# control edge of its step.
+STEPS = {"gain_lb": (0.5e-6, 0.9e-6), "gain_hb": (1.5e-6, 1.9e-6),
+         "isolation_lb": (2.55e-6, 2.95e-6), "isolation_hb": (3.55e-6, 3.95e-6)}
 ENABLED = {"lb": ("v(xdut.enl)", "v(xdut.enh)"), "hb": ("v(xdut.enh)", "v(xdut.enl)")}
 
 

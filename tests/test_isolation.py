@@ -9,15 +9,17 @@ from fanif_meas.isolation import TONE, figures, steps
 from fanif_meas.waves import MeasurementError
 
 
-def write_run(path, levels=(10e-3, 10e-6, 12e-3, 24e-6), lost=False, swapped=False):
-    """Tester sequence with the given output tone in each 1 us step."""
-    time = ngspice_time(4.1e-6, 0.25e-9)
-    step = np.clip(((time - 0.1e-6) // 1e-6).astype(int), 0, 3)
+def write_run(path, levels=(10e-3, 12e-3, 10e-6, 24e-6), lost=False, swapped=False):
+    """Sequencer order with the given output tone in each 1 us step: gain lb, gain hb,
+    isolation lb, isolation hb, with test_en low for 0.1 us at each step."""
+    time = ngspice_time(4e-6, 0.25e-9)
+    step = np.clip((time // 1e-6).astype(int), 0, 3)
     level = np.array(levels)[step]
-    low = (time > 0.1e-6) & (time < 2.1e-6)
-    high = time > 2.151e-6
+    enabled = (time % 1e-6) > 0.1e-6
+    low = enabled & np.isin(step, [0, 2])
+    high = enabled & np.isin(step, [1, 3])
     if lost:
-        low &= time < 1.1e-6
+        low &= step < 2
     if swapped:
         low, high = high, low
     write_table(path, {"time": time, "v(out)": 3.1 + level * np.sin(2 * np.pi * TONE * time),
@@ -36,7 +38,7 @@ def test_known_isolation(tmp_path):
 
 
 def test_bands_do_not_mix(tmp_path):
-    write_run(tmp_path / "isolation", levels=(10e-3, 20e-6, 10e-3, 10e-6))
+    write_run(tmp_path / "isolation", levels=(10e-3, 10e-3, 20e-6, 10e-6))
     result = values(tmp_path / "isolation")
     assert result["iso_lb_db"] == pytest.approx(53.98, abs=0.05)
     assert result["iso_hb_db"] == pytest.approx(60.0, abs=0.05)
