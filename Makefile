@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 PNG      := doc/fanif_selector_layout.png
 
-.PHONY: all netlists layout layout-png check test signoff pending clean clean-netlists
+.PHONY: all netlists layout layout-png plots check test signoff pending clean clean-netlists
 
 all: netlists
 	signoff sim signoff/fanif.toml switch --corner tt
@@ -52,6 +52,19 @@ layout-png: $(PNG)
 $(PNG): build/layout/fanif_selector.gds scripts/layout_png.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with klayout"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# The datasheet's curves: the ac and noise benches at the five corners, the
+# switch bench and the model bench at tt, without mismatch. matplotlib must be
+# importable by PYTHON.
+PLOTS := build/plots
+
+plots: netlists layout layout-png
+	@rm -rf $(PLOTS); mkdir -p $(PLOTS)
+	signoff sim signoff/fanif.toml ac --samples 0 --out $(PLOTS)/ac
+	signoff sim signoff/fanif.toml noise --samples 0 --out $(PLOTS)/noise
+	signoff sim signoff/fanif.toml switch --corner tt --samples 0 --out $(PLOTS)/switch
+	signoff sim signoff/fanif.toml model --corner tt --out $(PLOTS)/model
+	$(PYTHON) scripts/plots.py $(PLOTS) doc
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -38,10 +38,13 @@ rload out 0 1k
 cload out 0 3p
 
 .control
+set wr_singlescale
+set wr_vecnames
 * low band selected
 alter vhbp acmag=0
 alter vhbn acmag=0
 ac dec 40 5e6 200e6
+wrdata response_lb vdb(out)
 meas ac gain_lb_db find vdb(out) at=50e6
 meas ac top_lb max vdb(out) from=10e6 to=100e6
 meas ac bottom_lb min vdb(out) from=10e6 to=100e6
@@ -65,6 +68,7 @@ alter vsel dc=0
 alter vlbp acmag=0
 alter vlbn acmag=0
 ac dec 40 5e6 200e6
+wrdata response_hb vdb(out)
 meas ac gain_hb_db find vdb(out) at=50e6
 meas ac top_hb max vdb(out) from=10e6 to=100e6
 meas ac bottom_hb min vdb(out) from=10e6 to=100e6

@@ -40,13 +40,21 @@ cload out 0 3p
 * Every contributor is printed in V^2/Hz at the output, and the post script
 * refuses a negative or undefined one before it reports the figures. The
 * input-referred density is doubled, because each source drives half of the
-* differential voltage.
+* differential voltage. The sweeps feed the datasheet's noise plot.
 .control
 set sqrnoise
+set wr_singlescale
+set wr_vecnames
 noise v(out) vlbp lin 1 50e6 50e6 1
 print all > contributors_lb.txt
+noise v(out) vlbp dec 10 5e6 500e6
+setplot previous
+wrdata spectrum_lb inoise_spectrum
 alter vsel dc=0
 noise v(out) vhbp lin 1 50e6 50e6 1
 print all > contributors_hb.txt
+noise v(out) vhbp dec 10 5e6 500e6
+setplot previous
+wrdata spectrum_hb inoise_spectrum
 .endc
 .end

@@ -1,0 +1,59 @@
+* ----------------------------------------------------------------------------
+* switch.sp : model bench, band switch-over with a tone on each band
+* ----------------------------------------------------------------------------
+.include dut.spice
+.param alb=0.01 ahb=0
+
+* ----------------------------------------------------------------------------
+* Supplies, bias and controls
+* ----------------------------------------------------------------------------
+* sel_lb falls at 0.2 us and rises at 0.8 us with 1 ns edges.
+vdd    vdd     0  {vdd}
+vddl   vddl    0  {vddl}
+iibias vdd     ibias  20u
+vsel   sel_s   0  pwl(0 {vddl} 0.2u {vddl} 0.201u 0 0.8u 0 0.801u {vddl})
+rsel   sel_s   sel_lb   50
+vten   ten_s   0  0
+rten   ten_s   test_en  50
+vtin   tin_s   0  0
+rtin   tin_s   test_in  50
+
+* ----------------------------------------------------------------------------
+* IF tones, 20 mV differential: low band 20 MHz, high band 30 MHz
+* ----------------------------------------------------------------------------
+vlbp  slbp 0  sin(0 {alb} 20e6)
+vlbn  slbn 0  sin(0 {-alb} 20e6)
+rlbp  slbp clbp 100
+rlbn  slbn clbn 100
+clbp  clbp inlb_p 0.5n
+clbn  clbn inlb_n 0.5n
+vhbp  shbp 0  sin(0 {ahb} 30e6)
+vhbn  shbn 0  sin(0 {-ahb} 30e6)
+rhbp  shbp chbp 100
+rhbn  shbn chbn 100
+chbp  chbp inhb_p 0.5n
+chbn  chbn inhb_n 0.5n
+
+xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in ibias out fanif
+rload out 0 1k
+cload out 0 3p
+
+* One run for each tone and one without, so that each band's own part of the
+* output is its run less the quiet one, free of the steps after each edge.
+.save v(out) v(sel_lb)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.2n 1.4u 0 0.2n
+wrdata switch_lb v(out) v(sel_lb)
+alterparam alb = 0
+alterparam ahb = 0.01
+reset
+tran 0.2n 1.4u 0 0.2n
+wrdata switch_hb v(out)
+alterparam ahb = 0
+reset
+tran 0.2n 1.4u 0 0.2n
+wrdata switch_quiet v(out)
+.endc
+.end

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# test_seq_bench.py : sequencer bench parsing, verdicts and part decks
+# ----------------------------------------------------------------------------
+import pytest
+
+from conftest import CASES
+from fanif_meas import seq_bench
+from fanif_meas.seq_bench import (LSB, Part, check, dc_level, decode, out_dc, read_card, read_vcd, write_card,
+                                  write_run)
+from fanif_meas.waves import MeasurementError
+
+VCD = CASES / "seq_outputs.vcd"
+CARD = CASES / "seq_model.spice"
+
+
+# ----------------------------------------------------------------------------
+# Output vector
+# ----------------------------------------------------------------------------
+def test_known_vector():
+    # Steps 0 to 4 report pass, low, high, rail and pass; done rises at 1709 us.
+    values, changes = read_vcd(VCD)
+    found = decode(values)
+    assert found["codes"] == (0, 1, 2, 3, 0)
+    assert found["passes"] == (1, 0, 0, 0, 1)
+    assert (found["pass"], found["done"], found["busy"]) == (0, 1, 0)
+    rises = [time for time, value in changes["d_done"] if value == "1"]
+    assert rises == [pytest.approx(1709e-6, rel=1e-12)]
+    assert [value for _, value in changes["d_sel"]] == ["0", "1", "0", "1"]
+
+
+def garble(tmp_path, old, new):
+    text = VCD.read_text()
+    assert old in text
+    path = tmp_path / "outputs.vcd"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_unknown_bit_at_the_end(tmp_path):
+    values, _ = read_vcd(garble(tmp_path, "#1709000000\n", "#1709000000\nx.\n"))
+    with pytest.raises(MeasurementError):
+        decode(values)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("$var wire 1 3 d_c2 $end\n", ""),          # a node missing
+    ("#800000000\n", "#800000000\nq0\n"),        # an unknown word
+    ("#800000000\n", "#8e8\n"),                  # an unreadable time
+    ("$timescale 1 ps $end", "$timescale 1 parsec $end"),
+    ("$timescale 1 ps $end", "$timescale 1 ps"),
+])
+def test_garbled_file(tmp_path, old, new):
+    with pytest.raises(MeasurementError):
+        read_vcd(garble(tmp_path, old, new))
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_vcd(tmp_path / "outputs.vcd")
+
+
+# ----------------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------------
+def found(codes, passes=None, overall=None):
+    passes = passes or tuple(int(code == 0) for code in codes)
+    return {"codes": codes, "passes": passes, "pass": int(all(passes)) if overall is None else overall}
+
+
+def test_right_verdicts():
+    assert check(found((0, 0, 2, 2, 0)), (0, 0, 2, 2, 0)) == 0
+    assert check(found((0, 0, 0, 0, 0)), (0, 0, 0, 0, 0)) == 0
+    assert check(found((3, 3, 3, 3, 3)), (3, 3, 3, 3, 3)) == 0
+
+
+def test_each_wrong_step_counts_once():
+    assert check(found((0, 0, 0, 2, 0)), (0, 0, 2, 2, 0)) == 1
+    assert check(found((0, 0, 2, 0, 0)), (0, 0, 2, 2, 0)) == 1
+    # A high-band step that measured the low band passes a dead high band,
+    # and the overall pass bit is then wrong too.
+    assert check(found((0, 0, 0, 0, 0)), (0, 1, 0, 0, 0)) == 2
+    # A low verdict where a high one was due
+    assert check(found((0, 0, 1, 2, 0)), (0, 0, 2, 2, 0)) == 1
+
+
+def test_pass_bits_must_agree_with_codes():
+    assert check(found((0, 0, 0, 0, 0), passes=(1, 1, 0, 1, 1), overall=0), (0, 0, 0, 0, 0)) == 2
+    assert check(found((0, 1, 0, 0, 0), overall=1), (0, 1, 0, 0, 0)) == 1
+
+
+# ----------------------------------------------------------------------------
+# Parts
+# ----------------------------------------------------------------------------
+def test_dc_placement():
+    # 3.03037 V is 647.77 LSB above 0.5 V, so the nearest edge is code 648.
+    assert dc_level(3.03037, "fit") == 3.03037
+    assert dc_level(3.03037, "edge") == pytest.approx(0.5 + 648 * LSB, abs=1e-12)
+    assert dc_level(3.03037, "middle") == pytest.approx(0.5 + 648.5 * LSB, abs=1e-12)
+    # 3.0320 V is 648.19 LSB above, so it rounds down to the same edge
+    assert dc_level(3.0320, "edge") == pytest.approx(0.5 + 648 * LSB, abs=1e-12)
+    assert dc_level(3.03037, "0.45") == 0.45
+
+
+def test_isolation_parts():
+    plan = {part.name: part for part in seq_bench.parts({"gain_hb": 5.0})}
+    assert plan["iso30_edge"].overrides["iso_lb"] == pytest.approx(0.031623, rel=1e-4)
+    assert plan["iso50_mid"].overrides["iso_hb"] == pytest.approx(0.0031623, rel=1e-4)
+    assert plan["hb_dead"].overrides["gain_hb"] == pytest.approx(5e-3)
+    assert {plan[name].dc for name in ("iso30_edge", "iso30_mid", "iso50_edge", "iso50_mid")} == {"edge", "middle"}
+
+
+def test_card_round_trip(tmp_path):
+    name, module, parameters = read_card(CARD)
+    assert (name, module) == ("fanif_fit", "fanif")
+    assert parameters["gain_lb"] == 5.0929658
+    assert parameters["tau_sw"] == 7.1474683e-08
+    assert len(parameters) == 7
+    write_card(tmp_path / "copy.spice", "other", module, parameters | {"iso_lb": 0.5})
+    assert read_card(tmp_path / "copy.spice") == ("other", "fanif", parameters | {"iso_lb": 0.5})
+
+
+@pytest.mark.parametrize("text", [
+    "+ gain_lb = 5.09\n",                                          # no card
+    ".model a fanif\n+ gain_lb = 5\n.model b fanif\n+ gain_lb = 4\n",  # two cards
+    ".model a fanif\n+ gain_lb = five\n",
+    ".model a fanif\n+ gain_lb = nan\n",
+    ".model a fanif\n+ gain_lb 5\n",
+])
+def test_garbled_card(tmp_path, text):
+    (tmp_path / "card.spice").write_text(text)
+    with pytest.raises(MeasurementError):
+        read_card(tmp_path / "card.spice")
+
+
+def test_part_deck(tmp_path):
+    part = Part("stuck", (0, 0, 2, 2, 0), {"iso_lb": 0.25}, "middle", sel_stuck=True)
+    level = write_run(tmp_path / "run", part, CARD, tmp_path / "fanif.osdi", tmp_path / "seq.so", 5.0, 1.8)
+    assert level == pytest.approx(0.5 + 648.5 * LSB)
+    deck = (tmp_path / "run" / "seq_bench.sp").read_text()
+    assert "@" not in deck
+    assert "rsel   vddl    sel_lb  50" in deck
+    assert "out_high=1.8 " in deck
+    _, _, parameters = read_card(tmp_path / "run" / "part.spice")
+    assert parameters["iso_lb"] == 0.25
+    assert parameters["iso_hb"] == 0.00071789329
+    assert parameters["vout_dc"] == pytest.approx(level)
+    assert f".options seed={seq_bench.SEED}\n" in deck
+    assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+def test_unknown_override(tmp_path):
+    part = Part("bad", (0, 0, 0, 0, 0), {"gain_mb": 1.0})
+    with pytest.raises(MeasurementError):
+        write_run(tmp_path / "run", part, CARD, tmp_path / "fanif.osdi", tmp_path / "seq.so", 5.0, 1.8)
+
+
+def test_output_dc_line(tmp_path):
+    log = tmp_path / "seq_bench.log"
+    log.write_text("Note: x\nout_dc = 3.031250e+00\n")
+    assert out_dc(log) == 3.03125
+    for text in ("Note: x\n", "out_dc = 3.0\nout_dc = 3.1\n", "out_dc = 3.o\n"):
+        log.write_text(text)
+        with pytest.raises(MeasurementError):
+            out_dc(log)
