@@ -397,3 +397,89 @@ low resistors (ff and ss) and at tt, 5.0 V, 85 C with low resistors, against
 325 ns at the locked corners. The three misses are on the list of open items
 under crossed_corners; no row of the sign-off configuration runs these
 corners, since its corners are the locked five.
+
+19. Model gain pinned to the transistors at 50 MHz
+==================================================
+
+The first fit of the Verilog-A model drew its high-pass corner and poles by
+least squares from the 1 to 500 MHz response of each band, and then scaled
+the gain so that the fitted curve passed exactly through the transistors'
+50 MHz gain. model_gain then read 0.00087 dB at every corner. That figure
+only showed that the compiled model and its card reached the simulator, not
+that the model's shape follows the circuit. The gain is now a fourth free
+parameter of the same least-squares fit, so the 50 MHz figure carries the
+error of the two-pole shape. ``signoff sim signoff/fanif.toml model`` at each
+corner (extracted selector, other leaves schematic, no mismatch) then read
+0.0006 dB (tt), 0.010 dB (ss_cold), 0.050 dB (ss_hot), 0.0064 dB (ff_hot) and
+0.0025 dB (ff_cold), against 0.3 dB. The worst fit leaves 0.24 dB rms over the
+sweep, at ss_hot, and the model bench refuses a fit above 0.5 dB rms.
+
+20. Band state of the model
+===========================
+
+The band-change state was first written as a ddt state whose rate was
+limited by a tanh of its own error. Compiled by OpenVAF, it stopped the
+operating point in ngspice with a singular matrix at the band node, and a
+small linear term beside the tanh did not cure it, because the tanh loses
+its slope far from the target. The state is now first order behind the tanh
+of sel_lb. On transistors about 70% of the new band's gain arrives within
+35 ns and the rest settles with a time constant of 60 to 77 ns, so the model
+passes a fitted share (switch_tail) of the gain through the state and the
+rest at once. The model's 0.1 dB settling time is within 15 ns of the
+switch bench's at each corner (model bench, first cut).
+
+21. Dither that did not repeat
+==============================
+
+The sequencer bench's ADC takes Gaussian dither from a trrandom source. With
+``set rndseed`` in the start-up file or in the control block, two runs of
+the same deck drew different values, so a verdict near a window edge could
+change from run to run. ``.options seed`` makes trrandom repeat: two runs of
+the same part gave identical output files. The deck sets the seed that way.
+
+22. Sequencer arithmetic at the slow logic corner
+=================================================
+
+The first sequencer accumulated with adders up to 67 bits wide and scaled
+the isolation power by 10^4 with a multiplier. A synthesis check (Yosys with
+slang, ideal wires, OpenSTA at ss, -40 C, 1.60 V) missed the 12.5 ns clock by
+9.8 ns. The isolation steps now take exactly 100 times the samples of the
+gain steps, so a tone 40 dB down gives the same I^2 + Q^2 as the gain step
+and the limit is a plain comparison. Every accumulator is a 12-bit low part
+and a high part that takes its carry a cycle later, and I^2 + Q^2 is formed
+by a shift-and-add multiplier over several cycles. The same check then left
+3.5 ns of slack. The flow's routed figures are in the README.
+
+23. Clock of the cosimulation bench
+===================================
+
+A pulse source for the 80 MHz clock took 208 s of ngspice for one sequencer
+run, because the time steps after each corner of every pulse are short. The
+clock is now a behavioural source that is high only within 30 ps of each
+12.5 ns breakpoint of the dither source, and one run takes about 35 s. The
+sampling edge falls on a breakpoint, so each sample takes one dither value.
+
+24. Sequencer flow
+==================
+
+Four failures came up while the sequencer was taken through the stock flow
+on sky130hd, each seen in a run of flow/seq_flow.sh.
+
+* The router's DRC check, run on the routed design after OpenRCX extraction
+  in the same OpenROAD session, reported thousands of shorts that the router
+  itself had not found. The report script now runs the DRC and antenna
+  checks before it extracts.
+* Clock-tree leaf buffers drove 11 to 12 loads against the constraints'
+  fanout limit of 10. The tree is now built with clusters of 8.
+* On the routed design, slew and load at the slow corner were about 5% over
+  the Liberty limits that repair had met on estimated wires. Repair now keeps
+  20% margin on both.
+* Signoff runs each command on one thread, and the flow then took 10.8
+  minutes, 3 of them in the detailed router's second pin-access search.
+  The router runs without that search (-no_pin_access), and the whole
+  testbench then took 5.6 to 8.3 minutes. The routed design is clean without
+  it. Should a later change leave a cell without an access point, the router
+  will report it as a fault or a DRC marker, which the violations row counts.
+
+Yosys's own Verilog reader refused the functions of the RTL, so the flow
+reads it with the slang front end.

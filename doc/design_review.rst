@@ -70,8 +70,9 @@ or run that now covers each one. No requirement was eased.
        correct sequencer would fail its gain steps.
      - Moderate
      - Test path, open-injector leak and band-change settling in the model.
-     - model_gain and sequencer_bench, both on the list of open items until
-       the model and sequencer are built.
+     - model_gain (the model bench prints the model's test-mode, isolation
+       and settling agreement beside it) and sequencer_bench, whose correct
+       sequencer passes its gain steps against the model.
    * - Run time was estimated for a ten-device deck; the swing testbench
        alone took two thirds of the 30 minute aim.
      - Moderate
@@ -80,7 +81,10 @@ or run that now covers each one. No requirement was eased.
        8 cores in two clean-clone runs of the first circuit; 825 s for the
        whole-circuit configuration, with the extracted selector, mismatch at
        five corners and the planted fault, and 881 s for all of .ci/run in
-       the clean-clone run of revision 2c44480).
+       the clean-clone run of revision 2c44480; 942 s for the whole-circuit
+       configuration with the model bench, the sequencer's three benches
+       and four planted faults, in the ``make check`` of revision
+       8936720).
 
 2. Second review of the plan
 ============================
@@ -102,10 +106,11 @@ reported the case below.
      - Serious
      - fanif_ctrl latches sel_lb into the injector enables while test_en is
        high, so the tester can move sel_lb with the stimulus on. The
-       sequencer's isolation steps must do so; the sequencer is not built
-       yet and its entry on the list of open items states the rule.
+       sequencer's isolation steps keep test_en high with the stimulus on
+       and move sel_lb away from the latched band.
      - isolation_lb and isolation_hb (tone drop when sel_lb leaves the
-       latched band); sequencer_bench once built.
+       latched band); sequencer_bench, whose parts at 30 dB isolation and
+       with sel_lb stuck high must fail the isolation steps.
 
 3. Review of the changes made while building
 ============================================
@@ -138,17 +143,16 @@ transients of their own. The findings and what was done follow.
      - A 9.8 pF blocking capacitor in each injector, and vsrc from a
        tenth-scale source-follower copy of a common-gate half instead of an
        RC tap.
-     - isolation_lb and isolation_hb run the four steps with 1 us steps and
-       0.4 us waits.
+     - isolation_lb and isolation_hb run the sequencer's four steps, in its
+       order, with 1 us steps and 0.4 us waits.
    * - The latch breaks the plan's step from low-band gain to high-band gain
        with test_en held high (the high-band gain reads 57 dB low), and a
        stateless model would pass a sequencer that fails on transistors.
      - Moderate
-     - The rule goes to the sequencer and the model, which are not built
-       yet: gain steps take test_en low before sel_lb changes, and the model
-       keeps the latch as a state.
-     - The entries sequencer and model on the list of open items;
-       isolation_lb and isolation_hb use that step order.
+     - Gain steps take test_en low before sel_lb changes (rtl/fanif_seq.sv),
+       and the model keeps the latch as a continuous-time state.
+     - sequencer_bench; isolation_lb and isolation_hb use the sequencer's
+       step order.
    * - ss_cold, power-up into the low band, then a band change at 9 us: the
        high-band pins are still charging through the 55 kohm filter, and the
        new band settles in 780 ns.
@@ -268,12 +272,14 @@ plan, by hand and with no simulation, reported three cases.
        tone below about 1 mV never moves a code, so a part with 25 to 30 dB
        of isolation passes.
      - Serious
-     - The sequencer's bench ADC gets seeded dither of about 1 LSB rms,
-       enough samples a step, and gain windows widened by the quantisation
-       error. Not built yet: the sequencer and its bench are on the list of
-       open items.
-     - sequencer_bench with bad parts at 30 dB (must fail) and 50 dB (must
-       pass), once built.
+     - The sequencer's bench ADC gets seeded Gaussian dither of 1 LSB rms.
+       The isolation steps take 66,000 samples (amplitude noise 0.0057 LSB
+       rms against a limit of 0.034 LSB at tt), and the gain windows are
+       widened by five times the gain steps' noise. The model's isolation
+       term is fitted from a transistor run that drives the latched
+       injector into the deselected pair.
+     - sequencer_bench with parts at 30 dB (must fail) and 50 dB (must
+       pass), each with the output DC on a code edge and mid-code.
    * - 15. The planted fault that drives only the high-band sinks from lb is
        not caught: the high-band common-gate line stays at vss.
      - Serious
@@ -293,6 +299,14 @@ plan, by hand and with no simulation, reported three cases.
      - testmode_lb, testmode_hb, testmode_diff, testmode_diff_mc,
        offpair_lb, offpair_hb, noise_lb, noise_hb on the extracted selector;
        the noise script's tests on a schematic and an extracted netlist.
+
+The two points that this review suspected but did not show are settled
+as follows. I^2 + Q^2 is formed over several cycles by a shift-and-add
+multiplier, and no adder is wider than 15 bits (design note 22); the
+sequencer's setup slack at the slow logic corner is the row sequencer_setup.
+The transistor isolation bench now runs the sequencer's own step order,
+with test_en taken low and raised again around every change of the latched
+band.
 
 6. Cases of the second review of the plan
 =========================================

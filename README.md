@@ -51,6 +51,26 @@ the common-gate row, and the source buses in its bottom half behind a vss
 shield, so every input bus crosses as many outp strips as outn strips.
 doc/fanif_selector_layout.png shows the drawn cell (about 97 um by 102 um).
 
+A Verilog-A model (model/fanif.va, compiled by OpenVAF) stands in for the
+transistors in records too long for CI and in the sequencer's testbench. Each
+band has a gain, a high-pass corner, two poles, a tanh compression and a white
+input noise. The test path is gated by test_en and by a continuous-time copy
+of the injector latch, and the model also carries the off-channel leak, the
+isolation of a latched injector into the deselected pair, the open-injector
+leak and the band-change settling. The model bench fits every parameter to
+transistor runs at its own corner in every sign-off run, and compares the
+model's 50 MHz gain with the transistors'.
+
+The test sequencer fanif_seq (rtl/fanif_seq.sv) runs the production test
+from the ADC's 80 MHz sample clock. It proves the low-band and high-band
+gains in test mode, the isolation of each band with its injector latched and
+the other band selected, and the untrimmed output DC level, and gives a pass
+bit and a two-bit code for each step. The tone on test_in is 20 MHz, a
+quarter of the clock, so I and Q are accumulated with additions only. The
+sequencer is checked against the model in ngspice through d_cosim and
+Verilator, passes a reset test in Icarus, and is taken through the stock
+OpenROAD flow on sky130hd. doc/datasheet.rst is the datasheet.
+
 ## 2. Ports
 
 The IP has the following ports.
@@ -70,8 +90,8 @@ The IP has the following ports.
 
 ## 3. Results
 
-The figures below come from one `make check` run of the circuit of revision
-59f91e4 (2026-12-20, 8 cores): `signoff run signoff/fanif.toml` and `signoff
+The figures below come from one `make check` run of revision 8936720
+(2026-12-20, 8 cores): `signoff run signoff/fanif.toml` and `signoff
 run signoff/selector.toml`. In every bench of signoff/fanif.toml the selector
 is its extracted layout (device and wiring capacitance, no resistance) and
 the other leaves are their xschem schematics with junction areas; the top
@@ -98,19 +118,31 @@ samples.
 | Deselected pair's gate-source voltage in test mode | 0.49 V at most | -0.37 V | ss_cold | |
 | Supply current, 5.0 V, 27 C | 15 mA at most | 8.56 mA | tt | |
 | Power-up settling, either supply first | 5 us at most | 1.26 us | ss_cold | 0.55 us at tt |
-| Tester isolation steps, 20 MHz | 40 dB at least | 58.95 dB | ff_hot, high band | |
+| Tester isolation steps, 20 MHz, in the sequencer's order | 40 dB at least | 56.16 dB | ff_hot, low band | 61.28 dB at tt |
 | Sink mirror ratio | 9.7 to 10.3 | 10.15 | ff_cold | 10.04 (ss_hot) |
 | Output DC level above vss, 20 mismatch samples, both bands | 0.9 V at least | 0.985 V | ss_hot, sample 13 | |
 | Output DC level below vdd, 20 mismatch samples, both bands | 0.9 V at least | 1.62 V | ss_cold, sample 19 | |
 | HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.1 dBc, missed | ff_hot, low band | |
 | Band switch-over to 0.1 dB (stretch) | 200 ns at most | 325 ns, missed | ss_cold | 220 ns (ff_hot) |
+| Model against the transistors, 50 MHz gain, worse band | 0.3 dB at most | 0.050 dB | ss_hot | 0.0006 dB at tt |
+| Model gain fitted at 50 MHz, either band | 12 to 16 dB | 13.16 dB | ff_hot | up to 14.40 dB (ss_cold) |
+| Sequencer bench around the model, wrong verdicts | 0 | 0 | tt | 8 parts |
+| Sequencer outputs unknown after reset, Icarus | 0 | 0 | | |
+| Sequencer setup slack, routed, 5% derate | 0 ns at least | 3.778 ns | ss, -40 C, 1.60 V | |
+| Sequencer hold slack, routed, 5% derate | 0 ns at least | 0.120 ns | ff, -40 C, 1.95 V | |
+| Sequencer routing, DRC and antenna faults, slew, load and fanout | 0 | 0 | | |
 
-Every row of the transistor circuit is met. The model, the test sequencer
-and its flow, and the datasheet are not built yet; their rows, the two missed
-stretch rows and the misses at crossed corners (below) are listed in
-signoff/pending, which .ci/run prints, so the run ends SIGNOFF OPEN. The
-sign-off took 812 s for signoff/fanif.toml and 22 s for signoff/selector.toml
-in that run.
+Every row is met, and both configurations end SIGNOFF PASS. The four
+planted faults (both_bands, the degeneration fault twice, once for gain_lb
+and once for the model's fitted gain, and the swapped band of the
+sequencer) each made their row fail, as they must. The two missed stretch
+rows and the misses at crossed corners (below) gate nothing and are listed
+in signoff/pending, which .ci/run prints. The sign-off took 942 s for
+signoff/fanif.toml and 10 s for signoff/selector.toml in that run. The
+model rows compare the Verilog-A model with the transistors at each corner,
+and the sequencer rows judge the RTL, its routed layout and its bench around
+the model fitted at tt. doc/datasheet.rst gives every figure of that run by
+corner, the model's parameters and the tester's procedure.
 
 The untrimmed output DC level over 20 mismatch samples, from the same run
 (outdc bench, extracted selector, both bands; the spread of one band is
@@ -135,11 +167,10 @@ mismatch. DRC ran without antenna rules, and without density rules, which
 signoff runs only on cells marked for them. The selector bench holds vcg and
 vsrc at their tt levels and feeds vbn from a diode at a fixed current, so its
 gain does not track the corners as the constant-gm core makes it do in the
-whole circuit. With the bench's bias set to the present sink diode (one
-sink finger at 95 uA), a second `signoff run signoff/selector.toml` of the
-same circuit read a rejection at 50 MHz at the common-gate drains of
-59.37 dB at worst (ss_hot) against 50 dB (59.71 dB with the bench's earlier
-bias, in the `make check` run). The same bench on
+whole circuit. Its bias is set to the present sink diode (one sink finger
+at 95 uA). In the `make check` run above it read a rejection at 50 MHz at
+the common-gate drains of 59.37 dB at worst (ss_hot) against 50 dB. The
+same bench on
 the selector's schematic netlist, run once when the layout landed, read
 134.9 dB at tt, because every leakage path through the off pair is common to
 both legs on the schematic. On the extracted selector each common-gate
@@ -162,15 +193,18 @@ The project needs `signoff`, the machine's tested sign-off command, which
 judges every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 on the list of open items, signoff/pending. The project also needs xschem,
-Magic, ngspice, GNU make and Python 3 with numpy, scipy and pytest (installed
-by .ci/run into build/venv). The layout picture needs a Python with KLayout's
-module, named by PYTHON_EXE.
+Magic, ngspice, OpenVAF, Verilator, a C++ compiler, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, GNU make and Python 3 with
+numpy, scipy and pytest (installed by .ci/run into build/venv). The layout
+picture needs a Python with KLayout's module, named by PYTHON_EXE, and the
+datasheet's plots need matplotlib.
 
 | Command | Does |
 |---|---|
 | `make` | Netlists the xschem leaves into build/netlist, then runs the switch testbench at tt |
 | `make layout` | Draws the selector in Magic into build/layout/fanif_selector.gds |
 | `make layout-png` | Redraws doc/fanif_selector_layout.png from that GDS |
+| `make plots` | Runs the ac and noise benches at the five corners and the switch and model benches at tt, then redraws the datasheet's plots in doc/ |
 | `make check` | The test command: pytest on the measurement scripts, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 .ci/run installs what it uses, then runs `make check` from a clean netlist
@@ -185,12 +219,15 @@ The repository is laid out as follows.
 | cells/ | Leaf cells as xschem schematics, one block a file |
 | netlist/fanif.spice | Top level with the estimated wire loads |
 | layout/ | Magic Tcl script of the selector layout |
-| scripts/ | Script that draws the layout picture |
-| benches/ | ngspice testbenches, one for each row group |
-| fanif_meas/ | Measurement scripts that the testbenches call after ngspice |
+| model/ | Verilog-A model of the IP |
+| rtl/ | SystemVerilog test sequencer |
+| flow/ | OpenROAD flow script, settings and constraints of the sequencer |
+| scripts/ | Scripts that draw the layout picture and the datasheet's plots |
+| benches/ | ngspice testbenches, one for each row group; benches/model holds the model bench's decks, benches/seq the sequencer's cosimulation deck, its wrapper and its reset test |
+| fanif_meas/ | Measurement scripts that the testbenches call after ngspice, the model fit and the sequencer bench |
 | tests/ | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
-| doc/ | Design review, design notes and the selector layout picture |
+| doc/ | Datasheet with its plots, design review, design notes and the selector layout picture |
 
 ## 6. Reference
 
