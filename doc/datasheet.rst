@@ -243,10 +243,10 @@ passed every step. Parts with 30 dB of isolation failed both isolation
 steps and parts with 50 dB passed them, each with the output DC on a code
 edge and in mid-code. A part with a dead high band failed the HB gain step,
 a part with sel_lb stuck high failed both isolation steps, and a part with
-its output below the converter's range failed every step with code 3. The
-routed sequencer (sky130_fd_sc_hd) is given in the table below.
+its output below the converter's range failed every step with code 3.
 
-The figures below come from the seq_flow testbench of the same run. The
+The routed sequencer's timing below comes from the seq_flow testbench of
+the same run. The
 stock OpenROAD flow on sky130hd placed and routed the sequencer at 80 MHz,
 repairing at ss_n40C_1v60 and ff_n40C_1v95, and each Liberty view below was
 timed on the routed layout with its extracted parasitics (maximum RC with
