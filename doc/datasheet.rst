@@ -360,9 +360,9 @@ Isolation step (dB)             0.15      0.31      0.32      0.08      0.08
 Switch-over to 0.1 dB (ns)      15        10        10        10        15
 =============================== ========= ========= ========= ========= =========
 
-The model bench took about 80 to 95 s a corner. The input noise and the
-test-mode gain agree by construction, since vn and kinj are taken from the
-same runs.
+The model bench took 78 to 95 s a corner in single runs of ``signoff sim``.
+The input noise and the test-mode gain agree by construction, since vn and
+kinj are taken from the same runs.
 
 10. Layout
 ==========
