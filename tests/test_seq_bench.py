@@ -9,16 +9,48 @@ from fanif_meas.seq_bench import (LSB, Part, check, dc_level, decode, out_dc, re
                                   write_run)
 from fanif_meas.waves import MeasurementError
 
-VCD = CASES / "seq_outputs.vcd"
 CARD = CASES / "seq_model.spice"
+
+# A short record of the wrapper's outputs as d_cosim writes it (times in ps):
+# steps 0 to 4 end in pass, low, high, rail and pass, and done rises at 1709 us.
+EVENTS = [
+    (1000, {"d_sel": 1}),
+    (200000, {"d_busy": 1, "d_stim": 1}),
+    (2000000, {"d_test": 1}),
+    (50000000, {"d_p0": 1}),
+    (60000000, {"d_test": 0, "d_sel": 0}),
+    (100000000, {"d_c2": 1}),
+    (800000000, {"d_c5": 1}),
+    (1600000000, {"d_c7": 1, "d_c6": 1}),
+    (1700000000, {"d_test": 0, "d_stim": 0, "d_sel": 1}),
+    (1708990000, {"d_p4": 1}),
+    (1709000000, {"d_busy": 0, "d_done": 1}),
+]
+
+
+def vcd_text():
+    codes = {node: chr(33 + index) for index, node in enumerate(seq_bench.NODES)}
+    lines = ["$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {code} {node} $end" for node, code in codes.items()]
+    lines += ["$enddefinitions $end", "$dumpvars", *(f"0{code}" for code in codes.values()), "$end"]
+    for time, changes in EVENTS:
+        lines.append(f"#{time}")
+        lines += [f"{value}{codes[node]}" for node, value in changes.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def vcd(tmp_path):
+    path = tmp_path / "outputs.vcd"
+    path.write_text(vcd_text())
+    return path
 
 
 # ----------------------------------------------------------------------------
 # Output vector
 # ----------------------------------------------------------------------------
-def test_known_vector():
-    # Steps 0 to 4 report pass, low, high, rail and pass; done rises at 1709 us.
-    values, changes = read_vcd(VCD)
+def test_known_vector(vcd):
+    values, changes = read_vcd(vcd)
     found = decode(values)
     assert found["codes"] == (0, 1, 2, 3, 0)
     assert found["passes"] == (1, 0, 0, 0, 1)
@@ -29,9 +61,9 @@ def test_known_vector():
 
 
 def garble(tmp_path, old, new):
-    text = VCD.read_text()
+    text = vcd_text()
     assert old in text
-    path = tmp_path / "outputs.vcd"
+    path = tmp_path / "garbled.vcd"
     path.write_text(text.replace(old, new, 1))
     return path
 
