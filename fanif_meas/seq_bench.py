@@ -7,10 +7,10 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .model import simulate
 from .waves import MeasurementError, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +29,6 @@ START = 200e-9
 SEQUENCE_CYCLES = 140_000
 STEP = CLOCK / 4
 SEED = 7
-WORKERS = 1
 
 # Output vector of the wrapper, highest bit first
 OUTPUTS = ("sel_lb", "test_en", "stim_en", "busy", "done", "pass",
@@ -38,10 +37,6 @@ OUTPUTS = ("sel_lb", "test_en", "stim_en", "busy", "done", "pass",
 NODES = ("d_sel", "d_test", "d_stim", "d_busy", "d_done", "d_pass",
          *(f"d_p{bit}" for bit in range(4, -1, -1)),
          *(f"d_c{bit}" for bit in range(9, -1, -1)))
-
-# Any of these in an ngspice log voids the run.
-FATAL = ("error", "warning", "failed", "timestep too small", "singular matrix", "aborted", "cannot", "no such",
-         "not available")
 
 
 # ----------------------------------------------------------------------------
@@ -257,13 +252,6 @@ def write_run(folder, part, card, osdi, library, vdd, vddl):
     return parameters["vout_dc"]
 
 
-def simulate(folder):
-    status, text = tool(["ngspice", "-b", "seq_bench.sp"], folder, folder / "seq_bench.log")
-    bad = [line.strip() for line in text.splitlines() if any(word in line.lower() for word in FATAL)]
-    if status != 0 or bad:
-        raise MeasurementError(f"{folder / 'seq_bench.log'}: ngspice exit {status}; {'; '.join(bad[:3]) or 'no message'}")
-
-
 def result(folder, level):
     values, changes = read_vcd(folder / "outputs.vcd")
     found = decode(values)
@@ -311,11 +299,9 @@ def main():
         _, _, fitted = read_card(card)
         plan = parts(fitted)
         levels = {part.name: write_run(folder / part.name, part, card, osdi, library, vdd, vddl) for part in plan}
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = {part.name: pool.submit(simulate, folder / part.name) for part in plan}
-            for name, run in runs.items():
-                run.result()
-                print(f"seq_bench: {name} done", file=sys.stderr)
+        for part in plan:
+            simulate(folder / part.name, "seq_bench")
+            print(f"seq_bench: {part.name} done", file=sys.stderr)
         lines, failures = [], 0
         for part in plan:
             line, wrong = report(part, result(folder / part.name, levels[part.name]))

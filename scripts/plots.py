@@ -38,39 +38,36 @@ def save(figure, path):
 
 
 # ----------------------------------------------------------------------------
-# Gain against frequency
+# Curves against frequency at each corner
 # ----------------------------------------------------------------------------
-def gain(plots, out):
+def corner_curves(plots, bench, table, column, scale, label, limits, title, legend):
+    """One low-band curve a corner against frequency, on a log axis."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        wave = read_table(run(plots, "ac", corner) / "response_lb", ["frequency", "vdb(out)"])
-        axis.semilogx(wave["frequency"] / 1e6, wave["vdb(out)"], label=corner)
-    axis.axvspan(10, 100, color="0.92", zorder=0)
+        wave = read_table(run(plots, bench, corner) / table, ["frequency", column])
+        axis.semilogx(wave["frequency"] / 1e6, scale(wave[column]), label=corner)
     axis.set_xlabel("Frequency (MHz)")
-    axis.set_ylabel("Gain (dB)")
-    axis.set_ylim(11, 16)
+    axis.set_ylabel(label)
+    axis.set_ylim(*limits)
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8, ncol=5, loc="lower center")
-    axis.set_title("Low band, extracted selector, ac bench", fontsize=9)
+    axis.legend(fontsize=8, ncol=5, loc=legend)
+    axis.set_title(title, fontsize=9)
+    return figure, axis
+
+
+def gain(plots, out):
+    figure, axis = corner_curves(plots, "ac", "response_lb", "vdb(out)", lambda value: value, "Gain (dB)",
+                                 (11, 16), "Low band, extracted selector, ac bench", "lower center")
+    axis.axvspan(10, 100, color="0.92", zorder=0)
     save(figure, out / "fanif_gain.png")
 
 
-# ----------------------------------------------------------------------------
-# Input noise against frequency
-# ----------------------------------------------------------------------------
 def noise(plots, out):
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        wave = read_table(run(plots, "noise", corner) / "spectrum_lb", ["frequency", "inoise_spectrum"])
-        # Each IF source drives half of the differential voltage.
-        axis.semilogx(wave["frequency"] / 1e6, 2e9 * np.sqrt(wave["inoise_spectrum"]), label=corner)
+    # Each IF source drives half of the differential voltage.
+    figure, axis = corner_curves(plots, "noise", "spectrum_lb", "inoise_spectrum", lambda value: 2e9 * np.sqrt(value),
+                                 "Input noise (nV/rtHz)", (0, 10),
+                                 "Low band, amplifier alone, extracted selector, noise bench", "upper right")
     axis.axhline(6.0, color="k", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("Frequency (MHz)")
-    axis.set_ylabel("Input noise (nV/rtHz)")
-    axis.set_ylim(0, 10)
-    axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=8, ncol=5, loc="upper right")
-    axis.set_title("Low band, amplifier alone, extracted selector, noise bench", fontsize=9)
     save(figure, out / "fanif_noise.png")
 
 
