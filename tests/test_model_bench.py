@@ -2,7 +2,6 @@
 # test_model_bench.py : readers, fit and comparison of the model bench
 # ----------------------------------------------------------------------------
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -177,7 +176,6 @@ def test_card_names_every_model_parameter(tmp_path):
     assert card == declared
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_simulate_refuses_an_error(tmp_path):
     (tmp_path / "broken.sp").write_text("broken\nr1 a 0 1k\n.control\nop\nprint v(nothing)\n.endc\n.end\n")
     with pytest.raises(MeasurementError, match="broken.log"):
