@@ -157,7 +157,8 @@ sel_lb high selects the low band and sel_lb low the high band. The
 deselected pair's sinks and common-gate line go to vss, and its source nodes
 are held at their operating level, so a reselected band needs no slew. The
 old band's tone is at least 64 dB below the new band's from 100 ns after the
-edge (switch testbench at every corner and both supplies), and the new band
+edge (switch testbench of the run of section 4, extracted selector, every
+corner and both supplies), and the new band
 settles to 0.1 dB within the switch-over times of section 4. After
 power-up the selected band is within 0.5 dB of its AC gain in the power-up
 time of section 4, whichever supply comes first.
@@ -179,8 +180,9 @@ The test-mode gain is the output over the test_in amplitude, divided by the
 nominal injector ratio, with the IF sources at zero. The nominal ratio is
 |Zs|/|Zinj| at 20 MHz, where Zs is the 100 ohm source leg with its 0.5 nF
 capacitor (100 - j15.9 ohm) and Zinj the typical injector path (three
-res_high_po units and a 1.07 pF MIM, 6579 - j7415 ohm at 27 C), so the ratio
-is 0.01021 (-39.82 dB). The test-mode gain predicts the mission gain within
+res_high_po units and a 1.07 pF MIM, 6579 - j7415 ohm at 27 C, from an AC run
+of that path alone on the schematic devices at tt, design notes section 16),
+so the ratio is 0.01021 (-39.82 dB). The test-mode gain predicts the mission gain within
 the figure of section 4.
 
 7.2 Tester procedure
@@ -227,18 +229,22 @@ Output DC     none (off)     low          1,024     mean code 100 to 730 (0.89 t
 ============= ============== ============ ========= ===============================================
 
 The gain window holds a test-mode gain of 12.80 to 15.04 dB (13.10 to
-14.74 dB over the five corners without mismatch, and 0.3 dB each side for
-mismatch), widened by 0.29 codes each side, five times the noise of a gain
-step with the converter's 1 LSB rms of dither. The isolation steps take
+14.74 dB over the five corners without mismatch in the testmode testbench of
+the run of section 4, extracted selector, and 0.3 dB each side for
+mismatch), widened by 0.29 codes each side. That margin is five times the
+noise of a gain step with the converter's 1 LSB rms of dither, by
+calculation. The isolation steps take
 exactly 100 times the gain steps' samples, so a tone 40 dB down gives the
 same I^2 + Q^2 as the gain step. The output-DC window holds the spread of
 section 8 with about 25 codes of margin on either side. A code of 0 or 1023
 in any sample of a step fails that step with code 3. A whole sequence takes
-136,729 cycles (1.71 ms). step_code is valid while done is high. start is
+136,729 cycles (1.71 ms) in the Icarus reset testbench of the run of
+section 4. step_code is valid while done is high. start is
 taken as a level, so a start held high restarts the sequence after done.
 
-The sequencer was checked in ngspice against the model fitted at tt, with a
-bench converter that adds seeded Gaussian dither of 1 LSB rms. A good part
+In the seq_bench testbench of the run of section 4, the sequencer was
+checked in ngspice against the model fitted at tt to the extracted selector
+and schematic leaves, with a bench converter that adds seeded Gaussian dither of 1 LSB rms. A good part
 passed every step. Parts with 30 dB of isolation failed both isolation
 steps and parts with 50 dB passed them, each with the output DC on a code
 edge and in mid-code. A part with a dead high band failed the HB gain step,
@@ -246,7 +252,7 @@ a part with sel_lb stuck high failed both isolation steps, and a part with
 its output below the converter's range failed every step with code 3.
 
 The routed sequencer's timing below comes from the seq_flow testbench of
-the same run. The
+the run of section 4. The
 stock OpenROAD flow on sky130hd placed and routed the sequencer at 80 MHz,
 repairing at ss_n40C_1v60 and ff_n40C_1v95, and each Liberty view below was
 timed on the routed layout with its extracted parasitics (maximum RC with
@@ -264,7 +270,8 @@ ff_100C_1v95       8.599       0.134      0
 The router's DRC check found no marker and no net breaks the antenna rule.
 The design has 265 flip-flops and 2,087 cells other than taps and fill
 (1,492 logic gates, 204 repair buffers and 75 clock-tree cells) in a die of
-236 um by 236 um at 30% utilisation. The flow took 342 s on one thread.
+236 um by 236 um at 30% utilisation. The flow took 342 s on one thread in
+that run.
 
 8. Output DC level
 ==================
@@ -320,8 +327,8 @@ analyses. Its equations are as follows.
 
 Supply current and the bias pin are not modelled. The model bench fits every
 parameter to transistor runs at its own corner in every sign-off run and
-writes the model card into its run folder. The fitted parameters of the run
-of section 4 are given below.
+writes the model card into its run folder. The parameters below were fitted
+in the run of section 4 to the extracted selector and the schematic leaves.
 
 =============================== ========= ========= ========= ========= =========
 Parameter                       tt        ss_cold   ss_hot    ff_hot    ff_cold
@@ -344,7 +351,8 @@ switch_tail                     0.32      0.60      0.47      0.31      0.27
 =============================== ========= ========= ========= ========= =========
 
 The poles are equal in both bands to within 0.1%. The model's agreement with
-the transistors on the same testbench decks is given below. Only the 50 MHz
+the transistors (extracted selector, schematic leaves) on the same testbench
+decks, in the same run, is given below. Only the 50 MHz
 gain is a row of the specification (0.3 dB at most). The others are printed
 by the model bench beside it.
 
@@ -360,8 +368,8 @@ Isolation step (dB)             0.15      0.31      0.32      0.08      0.08
 Switch-over to 0.1 dB (ns)      15        10        10        10        15
 =============================== ========= ========= ========= ========= =========
 
-The model bench took 78 to 95 s a corner in single runs of ``signoff sim``.
-The input noise and the test-mode gain agree by construction, since vn and
+The model bench took 72 to 79 s a corner in that run, by the times of its
+run folders. The input noise and the test-mode gain agree by construction, since vn and
 kinj are taken from the same runs.
 
 10. Layout
@@ -374,8 +382,10 @@ form one common-centroid row (A B C D D C B A, so the p and n legs of each
 band share a centroid) and the four sinks a second row in the same order.
 The four load units sit between a dummy at each end with outp and outn
 alternating. Each array has its own 5 V tap ring to the single vss. Every
-input bus crosses as many outp strips as outn strips. The cell has no DRC
-error and matches its schematic in LVS. The other leaves are not drawn yet.
+input bus crosses as many outp strips as outn strips. In
+``signoff run signoff/selector.toml`` of the run of section 4, the cell had no
+DRC error (without antenna and density rules) and matched its schematic in
+LVS. The other leaves are not drawn yet.
 
 .. image:: fanif_selector_layout.png
 

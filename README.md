@@ -139,9 +139,10 @@ sequencer) each made their row fail, as they must. The two missed stretch
 rows and the misses at crossed corners (below) gate nothing and are listed
 in signoff/pending, which .ci/run prints. The sign-off took 942 s for
 signoff/fanif.toml and 10 s for signoff/selector.toml in that run. The
-model rows compare the Verilog-A model with the transistors at each corner,
-and the sequencer rows judge the RTL, its routed layout and its bench around
-the model fitted at tt. doc/datasheet.rst gives every figure of that run by
+model rows compare the Verilog-A model with the same circuit (extracted
+selector, schematic leaves) at each corner. The sequencer rows judge its RTL
+in Icarus, its routed layout with OpenRCX parasitics, and its ngspice bench
+around the model fitted at tt. doc/datasheet.rst gives every figure of that run by
 corner, the model's parameters and the tester's procedure.
 
 The untrimmed output DC level over 20 mismatch samples, from the same run
