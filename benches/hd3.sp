@@ -37,7 +37,9 @@ xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in ibias out fan
 rload out 0 1k
 cload out 0 3p
 
-.save v(out)
+* The common-gate drains and the pair's output drain are saved too, so that
+* each stage's share of the third harmonic is printed beside the output's.
+.save v(out) v(xdut.outp) v(xdut.outn) v(xdut.xamp.dn)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,6 +52,6 @@ set amplitude = $&amplitude
 alterparam vamp = $amplitude
 reset
 tran 0.1n 1.5u 0 0.1n
-wrdata wave v(out)
+wrdata wave v(out) v(xdut.outp) v(xdut.outn) v(xdut.xamp.dn)
 .endc
 .end

@@ -6,7 +6,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import ngspice_time, write_table
-from fanif_meas.hd3 import hd3_dbc
+from fanif_meas.hd3 import hd3_dbc, stage_figures
 from fanif_meas.swing import TONE, p1db_vpp, steps
 from fanif_meas.swing_mc import out_vpp
 from fanif_meas.waves import MeasurementError
@@ -81,3 +81,27 @@ def test_hd3(third, expected):
     wave = 3 + 0.5 * np.sin(2 * np.pi * TONE * time) + 0.02 * np.sin(4 * np.pi * TONE * time) \
         + third * np.sin(6 * np.pi * TONE * time + 1.0)
     assert hd3_dbc(time, wave) == pytest.approx(expected, abs=0.05)
+
+
+def test_stage_figures(tmp_path):
+    time = ngspice_time(1.5e-6, 0.1e-9)
+    phase = 2 * np.pi * TONE * time
+    common = 2.5 + 0.03 * np.sin(2 * phase)
+    write_table(tmp_path / "wave", {
+        "time": time,
+        "v(xdut.outp)": common + 0.25 * np.sin(phase) + 0.0005 * np.sin(3 * phase),
+        "v(xdut.outn)": common - 0.25 * np.sin(phase) - 0.0005 * np.sin(3 * phase),
+        "v(xdut.xamp.dn)": 3.5 + 0.55 * np.sin(phase) + 0.011 * np.sin(3 * phase),
+        "v(out)": 2.5 + 0.5 * np.sin(phase) + 0.0005 * np.sin(3 * phase),
+    })
+    figures = dict(line.split(" = ") for line in stage_figures(tmp_path))
+    assert float(figures["hd3_cg_dbc"]) == pytest.approx(-53.98, abs=0.05)
+    assert float(figures["hd3_pair_dbc"]) == pytest.approx(-33.98, abs=0.05)
+    assert float(figures["hd3_dbc"]) == pytest.approx(-60.0, abs=0.05)
+
+
+def test_stage_figures_refuse_a_missing_node(tmp_path):
+    time = ngspice_time(1.5e-6, 0.1e-9)
+    write_table(tmp_path / "wave", {"time": time, "v(out)": np.sin(2 * np.pi * TONE * time)})
+    with pytest.raises(MeasurementError):
+        stage_figures(tmp_path)
