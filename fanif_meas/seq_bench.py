@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -252,6 +253,16 @@ def write_run(folder, part, card, osdi, library, vdd, vddl):
     return parameters["vout_dc"]
 
 
+def run_parts(folder, plan, workers=None):
+    """Each part's deck in its own folder, on up to one worker a part."""
+    workers = min(len(plan), workers or os.cpu_count() or 1)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        running = {pool.submit(simulate, folder / part.name, "seq_bench"): part for part in plan}
+        for future in as_completed(running):
+            future.result()
+            print(f"seq_bench: {running[future].name} done", file=sys.stderr)
+
+
 def result(folder, level):
     values, changes = read_vcd(folder / "outputs.vcd")
     found = decode(values)
@@ -299,9 +310,7 @@ def main():
         _, _, fitted = read_card(card)
         plan = parts(fitted)
         levels = {part.name: write_run(folder / part.name, part, card, osdi, library, vdd, vddl) for part in plan}
-        for part in plan:
-            simulate(folder / part.name, "seq_bench")
-            print(f"seq_bench: {part.name} done", file=sys.stderr)
+        run_parts(folder, plan)
         lines, failures = [], 0
         for part in plan:
             line, wrong = report(part, result(folder / part.name, levels[part.name]))

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_seq_bench.py : sequencer bench parsing, verdicts and part decks
 # ----------------------------------------------------------------------------
+import threading
+
 import pytest
 
 from conftest import CASES
@@ -194,3 +196,29 @@ def test_output_dc_line(tmp_path):
         log.write_text(text)
         with pytest.raises(MeasurementError):
             out_dc(log)
+
+
+def test_parts_run_side_by_side(tmp_path, monkeypatch):
+    plan = [Part(name, (0, 0, 0, 0, 0)) for name in ("first", "second", "third")]
+    meeting = threading.Barrier(3, timeout=10)
+    ran = []
+
+    def fake(folder, deck):
+        meeting.wait()
+        ran.append((folder.name, deck))
+
+    monkeypatch.setattr(seq_bench, "simulate", fake)
+    seq_bench.run_parts(tmp_path, plan, workers=3)
+    assert sorted(ran) == [("first", "seq_bench"), ("second", "seq_bench"), ("third", "seq_bench")]
+
+
+def test_a_failed_part_fails_the_bench(tmp_path, monkeypatch):
+    plan = [Part(name, (0, 0, 0, 0, 0)) for name in ("good", "broken")]
+
+    def fake(folder, deck):
+        if folder.name == "broken":
+            raise MeasurementError("ngspice exit 1")
+
+    monkeypatch.setattr(seq_bench, "simulate", fake)
+    with pytest.raises(MeasurementError):
+        seq_bench.run_parts(tmp_path, plan, workers=2)
