@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 PNG      := doc/fanif_selector_layout.png
 
-.PHONY: all netlists layout layout-png plots check test signoff pending clean clean-netlists
+.PHONY: all netlists layout layout-png plots check test signoff pending crossed clean clean-netlists
 
 all: netlists
 	signoff sim signoff/fanif.toml switch --corner tt
@@ -86,6 +86,41 @@ pending:
 check: netlists test
 	@$(MAKE) --no-print-directory signoff; status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------------
+# The short benches run at the eighteen crossed corners, outside CI, from a
+# configuration generated out of signoff/fanif.toml. BENCHES and CORNERS (a
+# comma list) narrow the sweep, and JOBS sets the ngspice runs at a time.
+# signoff sim exits 1 both for a missed row and for a failed run, so its
+# status is only reported. The table then judges each run by its values, and
+# the target fails after writing it if any value is missing. The revision is
+# taken before the runs, and the notes themselves do not count as a change.
+CROSSED         := build/crossed
+CROSSED_BENCHES := ac testmode switch powerup mirror outdc noise hd3 headroom
+BENCHES         ?= $(CROSSED_BENCHES)
+CORNERS         ?=
+JOBS            ?= $(shell nproc)
+NOTES           := doc/design_notes.rst
+CROSSED_COMMAND  = make crossed$(if $(filter-out $(CROSSED_BENCHES),$(BENCHES))$(filter-out $(BENCHES),$(CROSSED_BENCHES)), BENCHES='$(strip $(BENCHES))')$(if $(CORNERS), CORNERS=$(CORNERS))
+
+crossed: netlists layout
+	@rm -rf $(CROSSED); mkdir -p $(CROSSED)
+	@{ git rev-parse --short HEAD; \
+	   if [ -n "$$(git status --porcelain -- . ':(exclude)$(NOTES)')" ]; then echo changed; else echo clean; fi; \
+	 } > $(CROSSED)/revision
+	$(PYTHON) -m fanif_meas.crossed_config signoff/fanif.toml $(CROSSED)/crossed.toml
+	@for bench in $(BENCHES); do \
+	  start=$$(date +%s); \
+	  signoff sim $(CROSSED)/crossed.toml $$bench --samples 0 -j $(JOBS) \
+	    $(if $(CORNERS),--corner $(CORNERS)) --out $(CROSSED)/$$bench \
+	    > $(CROSSED)/$$bench.log 2>&1; \
+	  echo "== $$bench: signoff sim exit $$?, $$(( $$(date +%s) - start )) s, log $(CROSSED)/$$bench.log"; \
+	done
+	$(PYTHON) -m fanif_meas.crossed_table $(CROSSED)/crossed.toml $(CROSSED) $(NOTES) \
+	  --benches "$(BENCHES)" --corners "$(CORNERS)" --revision $(CROSSED)/revision \
+	  --command "$(CROSSED_COMMAND)"
 
 clean-netlists:
 	rm -rf build/netlist

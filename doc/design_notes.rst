@@ -483,3 +483,9 @@ on sky130hd, each seen in a run of flow/seq_flow.sh.
 
 Yosys's own Verilog reader refused the functions of the RTL, so the flow
 reads it with the slang front end.
+
+25. Crossed corners of revision B
+=================================
+
+.. crossed-table-start
+.. crossed-table-end
