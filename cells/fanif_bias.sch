@@ -7,8 +7,9 @@ E {}
 T {--------------------------------------------
 fanif_bias.sch : Constant-gm core and bias distribution
 --------------------------------------------} -400 -520 0 0 0.4 0.4 {}
-T {The core current scales as 1/(mu R^2) with R2 matched to the loads, so 1/gm of the} -400 -400 0 0 0.25 0.25 {}
-T {common-gate and degenerated pairs follows the load resistors over corners.} -400 -370 0 0 0.25 0.25 {}
+T {The core current scales as 1/(mu R^2) with R1 and R8 to R12 the loads' own unit, so 1/gm of the} -400 -400 0 0 0.25 0.25 {}
+T {common-gate and degenerated pairs follows the load resistors over corners. vcg and vbn} -400 -370 0 0 0.25 0.25 {}
+T {are buffered, so that a band change does not pull them for longer than the switch-over allows.} -400 -340 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=ibias}
@@ -35,18 +36,18 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=vpb}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {PMOS reference diode} 780 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 0 0 0 {name=M4 W=4 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 0 0 0 {name=M4 W=1.2 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1180 -30 0 1 {name=l13 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1180 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {20 uA for the PMOS cascode bias} 1100 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 0 0 0 {name=M5 W=1.5 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {ibias share of vcp, 6 uA} 1100 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 0 0 0 {name=M5 W=12 L=16 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1500 30 0 1 {name=l17 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {PMOS cascode bias, leaves 0.7 V across the mirror devices} 1420 50 0 0 0.2 0.2 {}
+T {vcp diode, 16 um long so that vcp keeps pace with the mirrors' Vdsat from -40 to 85 C} 1420 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=M6 W=10 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1820 30 0 1 {name=l21 sig_type=std_logic lab=p6}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=vpb}
@@ -55,29 +56,29 @@ C {devices/lab_pin.sym} 1820 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {20 uA for the NMOS cascode bias} 1740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 300 0 0 {name=M7 W=10 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l25 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l26 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l26 sig_type=std_logic lab=vcpi}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l27 sig_type=std_logic lab=p6}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {cascode, keeps vcn flat from 3 to 5 V} 140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 300 0 0 {name=M8 W=1 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 300 0 0 {name=M8 W=1 L=1.45 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 270 0 1 {name=l29 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l30 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 540 330 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {NMOS cascode bias, core drains 0.1 V or more above Vdsat} 460 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 300 0 0 {name=M9 W=60 L=4 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {NMOS cascode bias, puts n1 near 0.5 V, mid-way in the window of M9 and M10} 460 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 300 0 0 {name=M9 W=48 L=4 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 860 270 0 1 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l34 sig_type=std_logic lab=n1c}
 C {devices/lab_pin.sym} 860 330 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {core unit device, long and large, since its offset moves the core current} 780 350 0 0 0.2 0.2 {}
+T {core unit device, long and large against offset, 48 um for 47 uA on R1 and R8 to R12} 780 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 300 0 0 {name=M10 W=60 L=1 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1180 270 0 1 {name=l37 sig_type=std_logic lab=n1c}
 C {devices/lab_pin.sym} 1140 300 0 0 {name=l38 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1180 330 0 1 {name=l39 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1180 300 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {cascode, equal drain voltage on M9 and M11} 1100 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 300 0 0 {name=M11 W=120 L=4 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 300 0 0 {name=M11 W=96 L=4 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1500 270 0 1 {name=l41 sig_type=std_logic lab=n2c}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l42 sig_type=std_logic lab=n1c}
 C {devices/lab_pin.sym} 1500 330 0 1 {name=l43 sig_type=std_logic lab=s2}
@@ -89,11 +90,11 @@ C {devices/lab_pin.sym} 1780 300 0 0 {name=l46 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1820 330 0 1 {name=l47 sig_type=std_logic lab=n2c}
 C {devices/lab_pin.sym} 1820 300 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {cascode, matched to M10} 1740 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=R1 W=4 L=13.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 600 0 0 {name=R1 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 570 0 1 {name=l49 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 630 0 1 {name=l50 sig_type=std_logic lab=rc1}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {core resistor, wide because the core current goes as 1/R^2} 140 650 0 0 0.2 0.2 {}
+T {core resistor, load unit, with R8 to R12 three strings of two, 1.3 kohm} 140 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 600 0 0 {name=M13 W=40 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 630 0 1 {name=l52 sig_type=std_logic lab=p13}
 C {devices/lab_pin.sym} 500 600 0 0 {name=l53 sig_type=std_logic lab=n2}
@@ -143,14 +144,14 @@ C {devices/lab_pin.sym} 860 870 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 900 0 1 {name=l83 sig_type=std_logic lab=vdd}
 T {sink bias mirror, twice the core current} 780 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 900 0 0 {name=M21 W=40 L=1 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1180 930 0 1 {name=l84 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1180 930 0 1 {name=l84 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 1140 900 0 0 {name=l85 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1180 870 0 1 {name=l86 sig_type=std_logic lab=p20}
 C {devices/lab_pin.sym} 1180 900 0 1 {name=l87 sig_type=std_logic lab=vdd}
 T {cascode} 1100 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 900 0 0 {name=M22 W=15 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1500 870 0 1 {name=l88 sig_type=std_logic lab=ndiode}
-C {devices/lab_pin.sym} 1460 900 0 0 {name=l89 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1460 900 0 0 {name=l89 sig_type=std_logic lab=vbnd}
 C {devices/lab_pin.sym} 1500 930 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 900 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {sink diode, one sink finger at the sink length, so that the ratio of 10 holds over corners} 1420 950 0 0 0.2 0.2 {}
@@ -161,14 +162,14 @@ C {devices/lab_pin.sym} 1820 870 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 900 0 1 {name=l95 sig_type=std_logic lab=vdd}
 T {vcg replica mirror} 1740 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1200 0 0 {name=M24 W=20 L=1 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l96 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 220 1230 0 1 {name=l96 sig_type=std_logic lab=vcgr}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l97 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 220 1170 0 1 {name=l98 sig_type=std_logic lab=p23}
 C {devices/lab_pin.sym} 220 1200 0 1 {name=l99 sig_type=std_logic lab=vdd}
 T {cascode} 140 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 1200 0 0 {name=M25 W=15 L=0.7 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 540 1170 0 1 {name=l100 sig_type=std_logic lab=vcg}
-C {devices/lab_pin.sym} 500 1200 0 0 {name=l101 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 540 1170 0 1 {name=l100 sig_type=std_logic lab=vcgr}
+C {devices/lab_pin.sym} 500 1200 0 0 {name=l101 sig_type=std_logic lab=vcgr}
 C {devices/lab_pin.sym} 540 1230 0 1 {name=l102 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 540 1200 0 1 {name=l103 sig_type=std_logic lab=vss}
 T {common-gate replica, 1/20 of a CG device} 460 1250 0 0 0.2 0.2 {}
@@ -228,7 +229,7 @@ C {devices/lab_pin.sym} 1820 1500 0 1 {name=l137 sig_type=std_logic lab=vdd}
 T {20 uA for the follower sink} 1740 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1800 0 0 {name=M30 W=10 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 220 1830 0 1 {name=l138 sig_type=std_logic lab=vfol}
-C {devices/lab_pin.sym} 180 1800 0 0 {name=l139 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l139 sig_type=std_logic lab=vcpi}
 C {devices/lab_pin.sym} 220 1770 0 1 {name=l140 sig_type=std_logic lab=p29}
 C {devices/lab_pin.sym} 220 1800 0 1 {name=l141 sig_type=std_logic lab=vdd}
 T {cascode} 140 1850 0 0 0.2 0.2 {}
@@ -238,16 +239,16 @@ C {devices/lab_pin.sym} 500 1800 0 0 {name=l143 sig_type=std_logic lab=vfol}
 C {devices/lab_pin.sym} 540 1830 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 1800 0 1 {name=l145 sig_type=std_logic lab=vss}
 T {follower sink diode, 1/50 of the sink} 460 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1800 0 0 {name=C1 W=100 L=100 model=cap_mim_m3_1 spiceprefix=X MF=1}
-C {devices/lab_pin.sym} 840 1770 0 1 {name=l146 sig_type=std_logic lab=vbn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1800 0 0 {name=C1 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 840 1770 0 1 {name=l146 sig_type=std_logic lab=vbnd}
 C {devices/lab_pin.sym} 840 1830 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {20 pF, keeps the sink line within 5% when a pair switches on} 780 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1800 0 0 {name=C2 W=100 L=100 model=cap_mim_m3_1 spiceprefix=X MF=1}
+T {5 pF, filters the sink diode gate ahead of its buffer} 780 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1800 0 0 {name=C2 W=70 L=70 model=cap_mim_m3_1 spiceprefix=X MF=1}
 C {devices/lab_pin.sym} 1160 1770 0 1 {name=l148 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 1160 1830 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {20 pF, same for the common-gate line} 1100 1850 0 0 0.2 0.2 {}
+T {9.8 pF on the common-gate line, holds its first dip while the buffer recovers} 1100 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 1800 0 0 {name=M32 W=30 L=0.7 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 1500 1770 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1500 1770 0 1 {name=l150 sig_type=std_logic lab=dsrc}
 C {devices/lab_pin.sym} 1460 1800 0 0 {name=l151 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 1500 1830 0 1 {name=l152 sig_type=std_logic lab=vsrc}
 C {devices/lab_pin.sym} 1500 1800 0 1 {name=l153 sig_type=std_logic lab=vss}
@@ -263,8 +264,172 @@ C {devices/lab_pin.sym} 200 2070 0 1 {name=l158 sig_type=std_logic lab=vsrc}
 C {devices/lab_pin.sym} 200 2130 0 1 {name=l159 sig_type=std_logic lab=vss}
 T {1.8 pF on the hold line} 140 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2100 0 0 {name=M34 W=30 L=0.7 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 540 2070 0 1 {name=l160 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 540 2070 0 1 {name=l160 sig_type=std_logic lab=vbnr}
 C {devices/lab_pin.sym} 500 2100 0 0 {name=l161 sig_type=std_logic lab=vcg}
 C {devices/lab_pin.sym} 540 2130 0 1 {name=l162 sig_type=std_logic lab=ndiode}
 C {devices/lab_pin.sym} 540 2100 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {sink diode cascode, two CG fingers at their density, holds the diode drain at the sink drain level} 460 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2100 0 0 {name=R8 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 2070 0 1 {name=l164 sig_type=std_logic lab=rc1}
+C {devices/lab_pin.sym} 840 2130 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 2100 0 0 {name=l166 sig_type=std_logic lab=vss}
+T {core unit, in series with R1} 780 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 2100 0 0 {name=R9 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 2070 0 1 {name=l167 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1160 2130 0 1 {name=l168 sig_type=std_logic lab=rc2}
+C {devices/lab_pin.sym} 1140 2100 0 0 {name=l169 sig_type=std_logic lab=vss}
+T {core unit} 1100 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 2100 0 0 {name=R10 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 2070 0 1 {name=l170 sig_type=std_logic lab=rc2}
+C {devices/lab_pin.sym} 1480 2130 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 2100 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {core unit} 1420 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2100 0 0 {name=R11 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2070 0 1 {name=l173 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1800 2130 0 1 {name=l174 sig_type=std_logic lab=rc3}
+C {devices/lab_pin.sym} 1780 2100 0 0 {name=l175 sig_type=std_logic lab=vss}
+T {core unit} 1740 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2400 0 0 {name=R12 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 2370 0 1 {name=l176 sig_type=std_logic lab=rc3}
+C {devices/lab_pin.sym} 200 2430 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 180 2400 0 0 {name=l178 sig_type=std_logic lab=vss}
+T {core unit} 140 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 2400 0 0 {name=M35 W=8 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 540 2370 0 1 {name=l179 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 500 2400 0 0 {name=l180 sig_type=std_logic lab=n1c}
+C {devices/lab_pin.sym} 540 2430 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 540 2400 0 1 {name=l182 sig_type=std_logic lab=vss}
+T {core share of vcp, 8 uA, so that vcp follows the mirrors' Vdsat with the core current} 460 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 2400 0 0 {name=M36 W=4 L=2 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 860 2370 0 1 {name=l183 sig_type=std_logic lab=vcpi}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l184 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} 860 2430 0 1 {name=l185 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 2400 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {20 uA for the cascode bias of the ibias mirrors} 780 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 2400 0 0 {name=M37 W=1.8 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1180 2370 0 1 {name=l187 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1140 2400 0 0 {name=l188 sig_type=std_logic lab=vcpi}
+C {devices/lab_pin.sym} 1180 2430 0 1 {name=l189 sig_type=std_logic lab=vcpi}
+C {devices/lab_pin.sym} 1180 2400 0 1 {name=l190 sig_type=std_logic lab=vdd}
+T {cascode bias of M6 and M29, which run at the ibias density} 1100 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 2400 0 0 {name=M38 W=120 L=1 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1500 2370 0 1 {name=l191 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 1460 2400 0 0 {name=l192 sig_type=std_logic lab=vcgr}
+C {devices/lab_pin.sym} 1500 2430 0 1 {name=l193 sig_type=std_logic lab=gt}
+C {devices/lab_pin.sym} 1500 2400 0 1 {name=l194 sig_type=std_logic lab=vss}
+T {vcg buffer input, 1/gm near 750 ohm, small enough in gate area to keep the loop flat} 1420 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2400 0 0 {name=M39 W=120 L=1 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1820 2370 0 1 {name=l195 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=l196 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 1820 2430 0 1 {name=l197 sig_type=std_logic lab=gt}
+C {devices/lab_pin.sym} 1820 2400 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {vcg buffer feedback input, matched to M38} 1740 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2700 0 0 {name=M40 W=80 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 220 2670 0 1 {name=l199 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 180 2700 0 0 {name=l200 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 220 2730 0 1 {name=l201 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 220 2700 0 1 {name=l202 sig_type=std_logic lab=vdd}
+T {buffer load diode, long, so that the drain voltage step to vcg offsets it by 5 mV at most} 140 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2700 0 0 {name=M41 W=80 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 540 2670 0 1 {name=l203 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 2700 0 0 {name=l204 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 540 2730 0 1 {name=l205 sig_type=std_logic lab=vcg}
+C {devices/lab_pin.sym} 540 2700 0 1 {name=l206 sig_type=std_logic lab=vdd}
+T {buffer load, drives vcg} 460 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 840 2700 0 0 {name=M42 W=74 L=1 nf=2 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 860 2670 0 1 {name=l207 sig_type=std_logic lab=gt}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=l208 sig_type=std_logic lab=n1c}
+C {devices/lab_pin.sym} 860 2730 0 1 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 2700 0 1 {name=l210 sig_type=std_logic lab=vss}
+T {buffer tail, 3.6 times the core current} 780 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 2700 0 0 {name=M43 W=96 L=1 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1180 2670 0 1 {name=l211 sig_type=std_logic lab=bt}
+C {devices/lab_pin.sym} 1140 2700 0 0 {name=l212 sig_type=std_logic lab=vbnd}
+C {devices/lab_pin.sym} 1180 2730 0 1 {name=l213 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1180 2700 0 1 {name=l214 sig_type=std_logic lab=bt}
+T {vbn buffer input, own n-well on its source for headroom at 3 V} 1100 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 2700 0 0 {name=M44 W=96 L=1 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1500 2670 0 1 {name=l215 sig_type=std_logic lab=bt}
+C {devices/lab_pin.sym} 1460 2700 0 0 {name=l216 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1500 2730 0 1 {name=l217 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1500 2700 0 1 {name=l218 sig_type=std_logic lab=bt}
+T {vbn buffer feedback input, matched to M43} 1420 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 2700 0 0 {name=M45 W=12 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1820 2670 0 1 {name=l219 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1780 2700 0 0 {name=l220 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1820 2730 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 2700 0 1 {name=l222 sig_type=std_logic lab=vss}
+T {buffer load diode at the sink density, so that both inputs sit at the same drain voltage} 1740 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 3000 0 0 {name=M46 W=12 L=1 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 220 2970 0 1 {name=l223 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 180 3000 0 0 {name=l224 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 220 3030 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 3000 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {buffer load, drives vbn} 140 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3000 0 0 {name=M47 W=128 L=4 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 540 2970 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 3000 0 0 {name=l228 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 540 3030 0 1 {name=l229 sig_type=std_logic lab=bt}
+C {devices/lab_pin.sym} 540 3000 0 1 {name=l230 sig_type=std_logic lab=vdd}
+T {buffer tail, 3.2 times the core current, for 1/gm near 1.3 kohm on vbn} 460 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 3000 0 0 {name=C4 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 840 2970 0 1 {name=l231 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 840 3030 0 1 {name=l232 sig_type=std_logic lab=vss}
+T {5 pF on the buffered sink line, holds its first dip} 780 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 3000 0 0 {name=C5 W=50 L=50 model=cap_mim_m3_1 spiceprefix=X MF=1}
+C {devices/lab_pin.sym} 1160 2970 0 1 {name=l233 sig_type=std_logic lab=vcgr}
+C {devices/lab_pin.sym} 1160 3030 0 1 {name=l234 sig_type=std_logic lab=vss}
+T {5 pF on the replica, which the buffer input would otherwise load through its gate} 1100 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 3000 0 0 {name=R13 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 2970 0 1 {name=l235 sig_type=std_logic lab=vbnr}
+C {devices/lab_pin.sym} 1480 3030 0 1 {name=l236 sig_type=std_logic lab=vbnm}
+C {devices/lab_pin.sym} 1460 3000 0 0 {name=l237 sig_type=std_logic lab=vss}
+T {level shift, 50 mV at tt, so that M34 keeps its margin where vcg is high} 1420 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 3000 0 0 {name=R14 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2970 0 1 {name=l238 sig_type=std_logic lab=vbnm}
+C {devices/lab_pin.sym} 1800 3030 0 1 {name=l239 sig_type=std_logic lab=vbnd}
+C {devices/lab_pin.sym} 1780 3000 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {level shift unit} 1740 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 3300 0 0 {name=M48 W=12 L=4 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 220 3270 0 1 {name=l241 sig_type=std_logic lab=vbnd}
+C {devices/lab_pin.sym} 180 3300 0 0 {name=l242 sig_type=std_logic lab=n1c}
+C {devices/lab_pin.sym} 220 3330 0 1 {name=l243 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 220 3300 0 1 {name=l244 sig_type=std_logic lab=vss}
+T {level shift current, a quarter of the core current} 140 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 3300 0 0 {name=M49 W=10 L=4 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 540 3270 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 3300 0 0 {name=l246 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 540 3330 0 1 {name=l247 sig_type=std_logic lab=p49}
+C {devices/lab_pin.sym} 540 3300 0 1 {name=l248 sig_type=std_logic lab=vdd}
+T {returns the level shift current to vbnr, so that M22 carries the M20 current alone} 460 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 3300 0 0 {name=M50 W=5 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 860 3270 0 1 {name=l249 sig_type=std_logic lab=p49}
+C {devices/lab_pin.sym} 820 3300 0 0 {name=l250 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 860 3330 0 1 {name=l251 sig_type=std_logic lab=vbnr}
+C {devices/lab_pin.sym} 860 3300 0 1 {name=l252 sig_type=std_logic lab=vdd}
+T {cascode} 780 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 3300 0 0 {name=R15 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 3270 0 1 {name=l253 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1160 3330 0 1 {name=l254 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 1140 3300 0 0 {name=l255 sig_type=std_logic lab=vss}
+T {M32 drain load, five load units at a tenth of the CG current, so that vsrc meets the CG sources within 1 mV} 1100 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 3300 0 0 {name=R16 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 3270 0 1 {name=l256 sig_type=std_logic lab=rd1}
+C {devices/lab_pin.sym} 1480 3330 0 1 {name=l257 sig_type=std_logic lab=rd2}
+C {devices/lab_pin.sym} 1460 3300 0 0 {name=l258 sig_type=std_logic lab=vss}
+T {M32 drain load unit} 1420 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 3300 0 0 {name=R17 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 3270 0 1 {name=l259 sig_type=std_logic lab=rd2}
+C {devices/lab_pin.sym} 1800 3330 0 1 {name=l260 sig_type=std_logic lab=rd3}
+C {devices/lab_pin.sym} 1780 3300 0 0 {name=l261 sig_type=std_logic lab=vss}
+T {M32 drain load unit} 1740 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 3600 0 0 {name=R18 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 3570 0 1 {name=l262 sig_type=std_logic lab=rd3}
+C {devices/lab_pin.sym} 200 3630 0 1 {name=l263 sig_type=std_logic lab=rd4}
+C {devices/lab_pin.sym} 180 3600 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {M32 drain load unit} 140 3650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 3600 0 0 {name=R19 W=2 L=10.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 3570 0 1 {name=l265 sig_type=std_logic lab=rd4}
+C {devices/lab_pin.sym} 520 3630 0 1 {name=l266 sig_type=std_logic lab=dsrc}
+C {devices/lab_pin.sym} 500 3600 0 0 {name=l267 sig_type=std_logic lab=vss}
+T {M32 drain load unit} 460 3650 0 0 0.2 0.2 {}
