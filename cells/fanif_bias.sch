@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 860 2670 0 1 {name=l207 sig_type=std_logic lab=gt}
 C {devices/lab_pin.sym} 820 2700 0 0 {name=l208 sig_type=std_logic lab=n1c}
 C {devices/lab_pin.sym} 860 2730 0 1 {name=l209 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 2700 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {buffer tail, near 4 times the core current, sets 1/gm near 1 kohm on vcg} 780 2750 0 0 0.2 0.2 {}
+T {buffer tail, near 4 times the core current} 780 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 2700 0 0 {name=M43 W=96 L=1 nf=4 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1180 2670 0 1 {name=l211 sig_type=std_logic lab=bt}
 C {devices/lab_pin.sym} 1140 2700 0 0 {name=l212 sig_type=std_logic lab=vbnd}
