@@ -91,19 +91,22 @@ check: netlists test
 # Crossed corners
 # ----------------------------------------------------------------------------
 # The short benches run at the eighteen crossed corners, outside CI, from a
-# configuration generated out of signoff/fanif.toml. BENCHES and CORNERS (a
-# comma list) narrow the sweep, and JOBS sets the ngspice runs at a time.
+# configuration generated out of signoff/fanif.toml, one signoff sim run a
+# bench and corner so that signoff's own verdict is kept for each corner.
+# BENCHES and CORNERS narrow the sweep, and JOBS sets the runs at a time.
 # signoff sim exits 1 both for a missed row and for a failed run, so its
-# status is only reported. The table then judges each run by its values, and
-# the target fails after writing it if any value is missing. The revision is
-# taken before the runs, and the notes themselves do not count as a change.
+# status is only logged. The table then reads each run's values and verdicts,
+# and the target fails after writing it if any value is missing. The revision
+# is taken before the runs, and the notes themselves do not count as a change.
 CROSSED         := build/crossed
 CROSSED_BENCHES := ac testmode switch powerup mirror outdc noise hd3 headroom
+CROSSED_CORNERS  = $(shell $(PYTHON) -m fanif_meas.crossed_config --names)
 BENCHES         ?= $(CROSSED_BENCHES)
-CORNERS         ?=
+CORNERS         ?= $(CROSSED_CORNERS)
 JOBS            ?= $(shell nproc)
 NOTES           := doc/design_notes.rst
-CROSSED_COMMAND  = make crossed$(if $(filter-out $(CROSSED_BENCHES),$(BENCHES))$(filter-out $(BENCHES),$(CROSSED_BENCHES)), BENCHES='$(strip $(BENCHES))')$(if $(CORNERS), CORNERS=$(CORNERS))
+CROSSED_RUNS     = $(foreach bench,$(BENCHES),$(foreach corner,$(CORNERS),$(CROSSED)/$(bench)/$(corner).done))
+CROSSED_COMMAND  = make crossed$(if $(filter-out $(BENCHES),$(CROSSED_BENCHES)), BENCHES='$(strip $(BENCHES))')$(if $(filter-out $(CORNERS),$(CROSSED_CORNERS)), CORNERS='$(strip $(CORNERS))')
 
 crossed: netlists layout
 	@rm -rf $(CROSSED); mkdir -p $(CROSSED)
@@ -111,16 +114,16 @@ crossed: netlists layout
 	   if [ -n "$$(git status --porcelain -- . ':(exclude)$(NOTES)')" ]; then echo changed; else echo clean; fi; \
 	 } > $(CROSSED)/revision
 	$(PYTHON) -m fanif_meas.crossed_config signoff/fanif.toml $(CROSSED)/crossed.toml
-	@for bench in $(BENCHES); do \
-	  start=$$(date +%s); \
-	  signoff sim $(CROSSED)/crossed.toml $$bench --samples 0 -j $(JOBS) \
-	    $(if $(CORNERS),--corner $(CORNERS)) --out $(CROSSED)/$$bench \
-	    > $(CROSSED)/$$bench.log 2>&1; \
-	  echo "== $$bench: signoff sim exit $$?, $$(( $$(date +%s) - start )) s, log $(CROSSED)/$$bench.log"; \
-	done
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(CROSSED_RUNS) || true
 	$(PYTHON) -m fanif_meas.crossed_table $(CROSSED)/crossed.toml $(CROSSED) $(NOTES) \
 	  --benches "$(BENCHES)" --corners "$(CORNERS)" --revision $(CROSSED)/revision \
 	  --command "$(CROSSED_COMMAND)"
+
+$(CROSSED)/%.done:
+	@mkdir -p $(@D); start=$$(date +%s); \
+	  signoff sim $(CROSSED)/crossed.toml $(*D) --samples 0 --corner $(*F) -j 1 \
+	    --out $(CROSSED)/$* > $(CROSSED)/$*.log 2>&1; status=$$?; \
+	  echo "== $*: signoff sim exit $$status, $$(( $$(date +%s) - start )) s"; touch $@
 
 clean-netlists:
 	rm -rf build/netlist

@@ -178,10 +178,16 @@ def toml_text(config, source):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the crossed-corner configuration.")
-    parser.add_argument("source", type=Path, help="sign-off configuration, e.g. signoff/fanif.toml")
-    parser.add_argument("output", type=Path)
+    parser.add_argument("source", type=Path, nargs="?", help="sign-off configuration, e.g. signoff/fanif.toml")
+    parser.add_argument("output", type=Path, nargs="?")
     parser.add_argument("--root", type=Path, default=Path("."), help="project root")
+    parser.add_argument("--names", action="store_true", help="print the corners' names and write nothing")
     args = parser.parse_args(argv)
+    if args.names:
+        print(" ".join(name for name, *_ in CORNERS))
+        return
+    if args.source is None or args.output is None:
+        parser.error("give the sign-off configuration and the output")
     try:
         config = crossed(load(args.source, args.root))
         text = toml_text(config, args.source.as_posix())

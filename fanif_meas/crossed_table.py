@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import argparse
 import csv
-import itertools
 import math
 import sys
 import textwrap
@@ -15,6 +14,7 @@ START = ".. crossed-table-start"
 END = ".. crossed-table-end"
 MISSING = "missing"
 NOT_RUN = "not run"
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
 class TableError(Exception):
@@ -26,9 +26,16 @@ class Column:
     heading: str
     rows: list
     labels: list = field(default_factory=list)
-    worse: str = "high"          # for rows with no bound
-    companion: str = ""          # take the value where this row is worst
+    companion: str = ""          # the value at the point where this row is worst
     integer: bool = False
+
+
+@dataclass
+class Verdict:
+    limit: str
+    worst: float
+    where: str
+    status: str
 
 
 # ----------------------------------------------------------------------------
@@ -49,6 +56,7 @@ SIGNAL = [
 LEVELS = [
     Column("Power-up",          ["powerup"]),
     Column("Mirror ratio",      ["mirror_lb", "mirror_hb"],     ["lb", "hb"]),
+    Column("Bias margin",       ["bias_margin"]),
     Column("Output above vss",  ["outdc_low"]),
     Column("Output below vdd",  ["outdc_high"]),
     Column("HD3",               ["hd3_cg", "hd3_pair", "hd3"],  ["CG", "pair", "out"]),
@@ -58,34 +66,20 @@ LEVELS = [
 
 
 # ----------------------------------------------------------------------------
-# Values files
+# Files that signoff sim leaves
 # ----------------------------------------------------------------------------
-def where_key(where):
-    """('tt', (('lb', 1.0),)) from 'tt lb=1'."""
-    words = where.split()
-    if not words:
-        raise TableError("an empty where")
-    points = []
-    for word in words[1:]:
-        name, equals, value = word.partition("=")
-        if not equals or not name:
-            raise TableError(f"unreadable point '{word}' in '{where}'")
-        points.append((name, number(value, where)))
-    return words[0], tuple(sorted(points))
-
-
 def number(text, context):
     try:
         value = float(text)
     except ValueError:
-        raise TableError(f"'{text}' is no number in '{context}'") from None
+        raise TableError(f"'{text}' is no number in {context}") from None
     if not math.isfinite(value):
-        raise TableError(f"'{text}' is not finite in '{context}'")
+        raise TableError(f"'{text}' is not finite in {context}")
     return value
 
 
 def read_values(path):
-    """{row: {where key: value}} from a values.csv that signoff sim leaves."""
+    """{row: {where: value}} from a values.csv."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such file")
@@ -94,63 +88,83 @@ def read_values(path):
     if not lines or lines[0][:3] != ["row", "where", "value"]:
         raise TableError(f"{path}: the first line is not the header row,where,value")
     values = {}
-    for number_of_line, line in enumerate(lines[1:], start=2):
+    for count, line in enumerate(lines[1:], start=2):
         if not line:
             continue
-        if len(line) != len(lines[0]):
-            raise TableError(f"{path}:{number_of_line}: {len(line)} fields, not {len(lines[0])}")
+        if len(line) != len(lines[0]) or not line[1].strip():
+            raise TableError(f"{path}:{count}: unreadable line")
         row, where, value = line[:3]
-        try:
-            key = where_key(where)
-            measured = number(value, f"{path}:{number_of_line}")
-        except TableError as error:
-            raise TableError(f"{path}:{number_of_line}: {error}") from None
-        if key in values.setdefault(row, {}):
-            raise TableError(f"{path}:{number_of_line}: {row} at {where} is given twice")
-        values[row][key] = measured
+        if where in values.setdefault(row, {}):
+            raise TableError(f"{path}:{count}: {row} at {where} is given twice")
+        values[row][where] = number(value, f"{path}:{count}")
     return values
 
 
+def read_verdicts(path):
+    """{row description: Verdict} from a table.md, whose status is signoff's own."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such file")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if len(cells) < 2 or cells[0] != TABLE_HEADER:
+        raise TableError(f"{path}: the first line is not the table header {' | '.join(TABLE_HEADER)}")
+    verdicts = {}
+    for count, line in enumerate(cells[2:], start=3):
+        if len(line) != len(TABLE_HEADER) or not line[0] or not line[7]:
+            raise TableError(f"{path}:{count}: unreadable line")
+        about, limit, worst, _, where, _, _, status = line
+        if about in verdicts:
+            raise TableError(f"{path}:{count}: the row '{about}' is given twice")
+        verdicts[about] = Verdict(limit, number(worst, f"{path}:{count}"), where, status)
+    return verdicts
+
+
+class Runs:
+    """The files of one bench at one corner, read once, with the errors of those that can't be."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.read = {}
+        self.errors = []
+
+    def get(self, bench, corner, name, reader):
+        key = (bench, corner, name)
+        if key not in self.read:
+            try:
+                self.read[key] = reader(self.folder / bench / corner / "spec" / name)
+            except TableError as error:
+                self.read[key] = None
+                self.errors.append(str(error))
+        return self.read[key]
+
+
 # ----------------------------------------------------------------------------
-# Rows and worst values
+# Cells
 # ----------------------------------------------------------------------------
-def points(row, corner):
-    """Where keys that a row runs at one corner, one for each combination of its at values."""
-    at = row.get("at", {})
-    names = sorted(at)
-    choices = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
-    return [(corner, tuple(zip(names, (float(value) for value in combination))))
-            for combination in itertools.product(*choices)]
+def formatted(value, integer):
+    return f"{value:.0f}" if integer else f"{value:.4g}"
 
 
-def margin(row, value):
-    """How far a value lies inside its row's bounds; negative outside."""
-    margins = []
-    if "min" in row:
-        margins.append(value - row["min"])
-    if "max" in row:
-        margins.append(row["max"] - value)
-    return min(margins)
-
-
-def worst(row, measured, worse="high"):
-    """(value, key) of the worst of {key: value}: least margin, or greatest or least with no bound."""
-    if not measured:
-        raise TableError(f"no value for {row['name']}")
-    items = sorted(measured.items())
-    if "min" in row or "max" in row:
-        key, value = min(items, key=lambda item: margin(row, item[1]))
-    elif worse == "high":
-        key, value = max(items, key=lambda item: item[1])
-    elif worse == "low":
-        key, value = min(items, key=lambda item: item[1])
-    else:
-        raise TableError(f"no direction '{worse}'")
-    return value, key
-
-
-def misses(row, value):
-    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+def part(column, name, corner, rows, runs, ran):
+    """Text of one row's worst value at one corner, in bold where signoff calls it missed, and whether it is
+    missing."""
+    row = rows[name]
+    bench = row["figure"].split(".", 1)[0]
+    if bench not in ran:
+        return NOT_RUN, False
+    verdicts = runs.get(bench, corner, "table.md", read_verdicts)
+    if column.companion:
+        leader = (verdicts or {}).get(rows[column.companion]["about"])
+        values = runs.get(bench, corner, "values.csv", read_values)
+        if leader is None or values is None or leader.where not in values.get(name, {}):
+            return MISSING, True
+        return formatted(values[name][leader.where], column.integer), False
+    verdict = (verdicts or {}).get(row["about"])
+    if verdict is None:
+        return MISSING, True
+    text = formatted(verdict.worst, column.integer)
+    return (f"**{text}**" if verdict.status.startswith("missed") else text), False
 
 
 def bound_text(row):
@@ -169,46 +183,16 @@ def heading(column, rows):
     text = column.heading + (f" ({first['unit']})" if first.get("unit") else "")
     if column.labels:
         text += ", " + " / ".join(column.labels)
-    bounds = [(label, bound_text(rows[name])) for label, name in
-              itertools.zip_longest(column.labels, column.rows, fillvalue="")]
+    bounds = [(label, bound_text(rows[name])) for label, name in zip(column.labels or [""], column.rows)]
     given = [(label, bound) for label, bound in bounds if bound]
-    if given and len({bound for _, bound in given}) == 1 and len(given) == len(bounds):
+    if given and len({bound for _, bound in given}) == 1 and len(given) == len(column.rows):
         text += ", " + given[0][1]
     else:
         text += "".join(f", {label} {bound}" for label, bound in given)
     return text
 
 
-# ----------------------------------------------------------------------------
-# Cells
-# ----------------------------------------------------------------------------
-def part(column, name, corner, rows, values, ran):
-    """Text of one row's value at one corner, and whether it is missing."""
-    row = rows[name]
-    bench = row["figure"].split(".", 1)[0]
-    if bench not in ran:
-        return NOT_RUN, False
-    if bench not in values:
-        return MISSING, True
-    measured = values[bench].get(name, {})
-    expected = points(row, corner)
-    if column.companion:
-        leader = rows[column.companion]
-        led = values[bench].get(column.companion, {})
-        if any(key not in led for key in points(leader, corner)):
-            return MISSING, True
-        _, key = worst(leader, {key: led[key] for key in points(leader, corner)})
-        if key not in measured:
-            return MISSING, True
-        return f"{measured[key]:.0f}" if column.integer else f"{measured[key]:.4g}", False
-    if any(key not in measured for key in expected):
-        return MISSING, True
-    value, _ = worst(row, {key: measured[key] for key in expected}, column.worse)
-    text = f"{value:.0f}" if column.integer else f"{value:.4g}"
-    return (f"**{text}**" if misses(row, value) else text), False
-
-
-def table(columns, corners, rows, values, ran):
+def table(columns, corners, rows, runs, ran):
     """list-table lines, and the (corner, row) pairs that are missing."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
     lines += [f"     - {heading(column, rows)}" for column in columns]
@@ -218,7 +202,7 @@ def table(columns, corners, rows, values, ran):
         for column in columns:
             texts = []
             for name in column.rows:
-                text, absent = part(column, name, corner, rows, values, ran)
+                text, absent = part(column, name, corner, rows, runs, ran)
                 texts.append(text)
                 if absent:
                     missing.append((corner, name))
@@ -242,17 +226,21 @@ def corner_table(corners):
 # ----------------------------------------------------------------------------
 # Notes
 # ----------------------------------------------------------------------------
-def section(config, values, ran, chosen, command, revision):
+def section(config, runs, ran, chosen, command, revision):
     """The generated text between the markers, and the missing (corner, row) pairs."""
     rows = {row["name"]: row for row in config["spec"]}
     for column in SIGNAL + LEVELS:
         for name in column.rows + ([column.companion] if column.companion else []):
-            if name not in rows:
-                raise TableError(f"the configuration has no row {name}")
+            if name not in rows or not rows[name].get("about"):
+                raise TableError(f"the configuration has no described row {name}")
+    abouts = [row["about"] for row in rows.values() if row["figure"].split(".", 1)[0] in ran]
+    doubled = sorted({about for about in abouts if abouts.count(about) > 1})
+    if doubled:
+        raise TableError(f"rows share the description '{doubled[0]}'")
     corners = [corner for corner in config["corner"] if corner["name"] in chosen]
     names = [corner["name"] for corner in corners]
-    signal, missing_signal = table(SIGNAL, names, rows, values, ran)
-    levels, missing_levels = table(LEVELS, names, rows, values, ran)
+    signal, missing_signal = table(SIGNAL, names, rows, runs, ran)
+    levels, missing_levels = table(LEVELS, names, rows, runs, ran)
     hash_, state = revision
     changes = "with no uncommitted changes" if state == "clean" else "with uncommitted changes"
     supply = rows["hd3"].get("at", {}).get("vdd")
@@ -265,10 +253,10 @@ def section(config, values, ran, chosen, command, revision):
         "",
         *corner_table(corners),
         "",
-        paragraph("The signal figures are given below. A value in bold misses its row's limit, a figure "
-                  f"that its run did not give reads {MISSING}, and a bench left out of the run reads "
-                  f"{NOT_RUN}. Where a row runs more than once at a corner (each band, or 3.0 and 5.0 V), "
-                  "the cell gives the worst of those runs."),
+        paragraph("The signal figures are given below. Each cell is the worst value that signoff reported for "
+                  "that row at that corner (over both bands, or over 3.0 and 5.0 V where the row runs more than "
+                  "once), in bold where signoff reported the row missed. A figure that its run did not give "
+                  f"reads {MISSING}, and a bench left out of the run reads {NOT_RUN}."),
         "",
         *signal,
         "",
@@ -302,47 +290,36 @@ def read_revision(path):
     return words[0], words[1]
 
 
-def collect(runs, benches):
-    """{bench: values} for each bench that ran, and the errors of those that can't be read."""
-    values, errors = {}, []
-    for bench in benches:
-        try:
-            values[bench] = read_values(Path(runs) / bench / "spec" / "values.csv")
-        except TableError as error:
-            errors.append(str(error))
-    return values, errors
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the crossed-corner table into the design notes.")
     parser.add_argument("config", type=Path, help="the crossed configuration")
-    parser.add_argument("runs", type=Path, help="folder that holds one --out folder for each bench")
+    parser.add_argument("runs", type=Path, help="folder that holds BENCH/CORNER for each signoff sim run")
     parser.add_argument("notes", type=Path)
-    parser.add_argument("--benches", required=True, help="benches that ran, with spaces or commas between them")
+    parser.add_argument("--benches", required=True, help="benches that ran, with spaces between them")
     parser.add_argument("--corners", default="", help="corners that ran; all of the configuration's when empty")
     parser.add_argument("--command", required=True)
     parser.add_argument("--revision", type=Path, required=True, help="file holding the hash and clean or changed")
     args = parser.parse_args(argv)
+    runs = Runs(args.runs)
     try:
         with open(args.config, "rb") as handle:
             config = tomllib.load(handle)
         known = [corner["name"] for corner in config["corner"]]
-        chosen = args.corners.replace(",", " ").split() or known
+        chosen = args.corners.split() or known
         unknown = [name for name in chosen if name not in known]
         if unknown:
             raise TableError(f"no corner {', '.join(unknown)} in {args.config}")
-        ran = args.benches.replace(",", " ").split()
-        values, errors = collect(args.runs, ran)
-        generated, missing = section(config, values, ran, chosen, args.command, read_revision(args.revision))
+        generated, missing = section(config, runs, args.benches.split(), chosen, args.command,
+                                     read_revision(args.revision))
         args.notes.write_text(replace_section(args.notes.read_text(), generated))
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"crossed_table: {error}")
-    for error in errors:
+    for error in runs.errors:
         print(f"crossed_table: {error}", file=sys.stderr)
     for corner, name in missing:
         print(f"crossed_table: {name} is missing at {corner}", file=sys.stderr)
     print(f"crossed_table: wrote {len(chosen)} corners into {args.notes}, {len(missing)} values missing")
-    if errors or missing:
+    if runs.errors or missing:
         sys.exit(1)
 
 

@@ -13,16 +13,17 @@ from fanif_meas.crossed_table import MISSING, NOT_RUN, TableError
 ROOT = Path(__file__).resolve().parents[1]
 
 ROWS = {
-    "gain_lb": {"name": "gain_lb", "figure": "ac.gain_lb_db", "min": 12.0, "max": 16.0, "unit": "dB"},
-    "rej_lb": {"name": "rej_lb", "figure": "ac.rej_lb_db", "min": 40.0, "unit": "dB"},
-    "flat_lb": {"name": "flat_lb", "figure": "ac.flat_lb_db", "max": 1.0, "unit": "dB"},
+    "gain_lb": {"name": "gain_lb", "figure": "ac.gain_lb_db", "min": 12.0, "max": 16.0, "unit": "dB",
+                "about": "Gain at 50 MHz, low band"},
     "headroom": {"name": "headroom", "figure": "headroom.headroom_v", "min": 0.1, "unit": "V",
-                 "at": {"lb": [1, 0]}},
+                 "about": "Least margin", "at": {"lb": [1, 0]}},
     "headroom_device": {"name": "headroom_device", "figure": "headroom.headroom_device",
-                        "at": {"lb": [1, 0]}, "stretch": True},
-    "hd3_cg": {"name": "hd3_cg", "figure": "hd3.hd3_cg_dbc", "unit": "dBc", "at": {"vdd": 5.0, "lb": [1, 0]},
-               "stretch": True},
+                        "about": "Device with the least margin", "at": {"lb": [1, 0]}, "stretch": True},
+    "hd3_cg": {"name": "hd3_cg", "figure": "hd3.hd3_cg_dbc", "unit": "dBc", "about": "HD3 of the CG drains",
+               "at": {"vdd": 5.0, "lb": [1, 0]}, "stretch": True},
 }
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 
 
 def write_csv(path, lines):
@@ -31,8 +32,14 @@ def write_csv(path, lines):
     return path
 
 
+def write_verdicts(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(HEADER + "".join(line + "\n" for line in lines))
+    return path
+
+
 # ----------------------------------------------------------------------------
-# Values files
+# Files that signoff sim leaves
 # ----------------------------------------------------------------------------
 def test_values_known_answer(tmp_path):
     path = write_csv(tmp_path / "values.csv", [
@@ -41,16 +48,15 @@ def test_values_known_answer(tmp_path):
         "hd3_cg,tt vdd=5 lb=0,-55.8,dBc,schematic",
     ])
     values = crossed_table.read_values(path)
-    assert values["gain_lb"] == {("tt", ()): 13.95}
-    assert values["headroom"] == {("ss_ll_3v_hot", (("lb", 1.0),)): -0.1288}
-    assert values["hd3_cg"] == {("tt", (("lb", 0.0), ("vdd", 5.0))): -55.8}
+    assert values["gain_lb"] == {"tt": 13.95}
+    assert values["headroom"] == {"ss_ll_3v_hot lb=1": -0.1288}
+    assert values["hd3_cg"] == {"tt vdd=5 lb=0": -55.8}
 
 
 @pytest.mark.parametrize("lines", [
     ["gain_lb,tt,13.9x,dB,schematic"],
     ["gain_lb,tt,nan,dB,schematic"],
     ["gain_lb,tt,13.9"],
-    ["gain_lb,tt lb,13.9,dB,schematic"],
     ["gain_lb,,13.9,dB,schematic"],
     ["gain_lb,tt,13.9,dB,schematic", "gain_lb,tt,14.1,dB,schematic"],
 ])
@@ -67,66 +73,75 @@ def test_missing_or_headless_values_fail(tmp_path):
         crossed_table.read_values(tmp_path / "values.csv")
 
 
-# ----------------------------------------------------------------------------
-# Worst values
-# ----------------------------------------------------------------------------
-@pytest.mark.parametrize("name, values, expected", [
-    ("rej_lb", [45.0, 62.0], 45.0),
-    ("flat_lb", [0.3, 0.8], 0.8),
-    # 15.5 lies 0.5 dB inside the window, 12.8 lies 0.8 dB inside
-    ("gain_lb", [12.8, 15.5], 15.5),
-    ("gain_lb", [11.0, 15.5], 11.0),
-    ("hd3_cg", [-60.0, -52.0], -52.0),
+def test_verdicts_known_answer(tmp_path):
+    path = write_verdicts(tmp_path / "table.md", [
+        "| Least margin | at least 0.1 | 0.05 | V | ss lb=0 | 0.05 | 0.3 | missed on the schematic |",
+        "| Gain at 50 MHz, low band | at least 12, at most 16 | 13.9 | dB | ss | 13.9 | 13.9 | met on the schematic |",
+    ])
+    verdicts = crossed_table.read_verdicts(path)
+    assert verdicts["Least margin"].worst == 0.05 and verdicts["Least margin"].where == "ss lb=0"
+    assert verdicts["Least margin"].status.startswith("missed")
+    assert verdicts["Gain at 50 MHz, low band"].worst == 13.9
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "| Row | Worst |\n|---|---|\n| Least margin | 0.05 |\n",
+    HEADER + "| Least margin | at least 0.1 | small | V | ss | 0.05 | 0.3 | met |\n",
+    HEADER + "| Least margin | at least 0.1 | 0.05 | V | ss | 0.05 | 0.3 |\n",
+    HEADER + "| Least margin | at least 0.1 | 0.05 | V | ss | 0.05 | 0.3 | met |\n" * 2,
 ])
-def test_worst_in_both_orders(name, values, expected):
-    keys = [("tt", (("lb", 1.0),)), ("tt", (("lb", 0.0),))]
-    forward = dict(zip(keys, values))
-    backward = dict(zip(keys, reversed(values)))
-    assert crossed_table.worst(ROWS[name], forward)[0] == expected
-    assert crossed_table.worst(ROWS[name], backward)[0] == expected
-
-
-def test_worst_low_direction_and_misses():
-    keys = [("tt", ()), ("ss", ())]
-    assert crossed_table.worst({"name": "x"}, dict(zip(keys, [3.0, 1.0])), "low")[0] == 1.0
-    assert crossed_table.misses(ROWS["gain_lb"], 16.01)
-    assert crossed_table.misses(ROWS["rej_lb"], 39.9)
-    assert not crossed_table.misses(ROWS["flat_lb"], 1.0)
-    assert not crossed_table.misses(ROWS["hd3_cg"], 10.0)
-
-
-def test_points_cover_every_combination():
-    assert crossed_table.points(ROWS["hd3_cg"], "tt") == [
-        ("tt", (("lb", 1.0), ("vdd", 5.0))), ("tt", (("lb", 0.0), ("vdd", 5.0)))]
-    assert crossed_table.points(ROWS["gain_lb"], "tt") == [("tt", ())]
+def test_garbled_verdicts_fail(tmp_path, text):
+    (tmp_path / "table.md").write_text(text)
+    with pytest.raises(TableError):
+        crossed_table.read_verdicts(tmp_path / "table.md")
+    with pytest.raises(TableError, match="no such file"):
+        crossed_table.read_verdicts(tmp_path / "absent.md")
 
 
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
-def headroom_values(first_band_worse):
-    lb1, lb0 = ("ss", (("lb", 1.0),)), ("ss", (("lb", 0.0),))
-    margins = {lb1: 0.05, lb0: 0.3} if first_band_worse else {lb1: 0.3, lb0: 0.05}
-    devices = {lb1: 7.0, lb0: 4.0}
-    return {"headroom": {"headroom": margins, "headroom_device": devices}}
+def headroom_run(folder, first_band_worse):
+    worst, where = (0.05, "ss lb=1") if first_band_worse else (0.05, "ss lb=0")
+    write_verdicts(folder / "headroom" / "ss" / "spec" / "table.md", [
+        f"| Least margin | at least 0.1 | {worst} | V | {where} | 0.05 | 0.3 | missed on the schematic |",
+        "| Device with the least margin | (no limit) | 7 | | ss lb=1 | 4 | 7 | printed (stretch) |",
+    ])
+    write_csv(folder / "headroom" / "ss" / "spec" / "values.csv", [
+        f"headroom,ss lb=1,{0.05 if first_band_worse else 0.3},V,schematic",
+        f"headroom,ss lb=0,{0.3 if first_band_worse else 0.05},V,schematic",
+        "headroom_device,ss lb=1,7,,schematic",
+        "headroom_device,ss lb=0,4,,schematic",
+    ])
 
 
 @pytest.mark.parametrize("first_band_worse, device", [(True, "7"), (False, "4")])
-def test_device_follows_the_worst_band(first_band_worse, device):
-    columns = crossed_table.LEVELS
-    headroom = next(column for column in columns if column.rows == ["headroom"])
-    companion = next(column for column in columns if column.companion)
-    values = headroom_values(first_band_worse)
-    assert crossed_table.part(headroom, "headroom", "ss", ROWS, values, ["headroom"]) == ("**0.05**", False)
-    assert crossed_table.part(companion, "headroom_device", "ss", ROWS, values, ["headroom"]) == (device, False)
+def test_device_follows_the_worst_band(tmp_path, first_band_worse, device):
+    headroom_run(tmp_path, first_band_worse)
+    runs = crossed_table.Runs(tmp_path)
+    headroom = next(column for column in crossed_table.LEVELS if column.rows == ["headroom"])
+    companion = next(column for column in crossed_table.LEVELS if column.companion)
+    assert crossed_table.part(headroom, "headroom", "ss", ROWS, runs, ["headroom"]) == ("**0.05**", False)
+    assert crossed_table.part(companion, "headroom_device", "ss", ROWS, runs, ["headroom"]) == (device, False)
 
 
-def test_missing_point_and_bench_not_run():
+def test_met_row_is_plain(tmp_path):
+    write_verdicts(tmp_path / "ac" / "ss" / "spec" / "table.md", [
+        "| Gain at 50 MHz, low band | at least 12, at most 16 | 13.94 | dB | ss | 13.94 | 13.94 | met on the schematic |",
+    ])
+    column = crossed_table.Column("Gain", ["gain_lb"])
+    assert crossed_table.part(column, "gain_lb", "ss", ROWS, crossed_table.Runs(tmp_path), ["ac"]) == ("13.94", False)
+
+
+def test_missing_run_row_and_bench_not_run(tmp_path):
     column = crossed_table.Column("Headroom", ["headroom"])
-    values = {"headroom": {"headroom": {("ss", (("lb", 1.0),)): 0.3}}}
-    assert crossed_table.part(column, "headroom", "ss", ROWS, values, ["headroom"]) == (MISSING, True)
-    assert crossed_table.part(column, "headroom", "ss", ROWS, {}, ["headroom"]) == (MISSING, True)
-    assert crossed_table.part(column, "headroom", "ss", ROWS, {}, ["ac"]) == (NOT_RUN, False)
+    runs = crossed_table.Runs(tmp_path)
+    assert crossed_table.part(column, "headroom", "ss", ROWS, runs, ["headroom"]) == (MISSING, True)
+    assert runs.errors
+    write_verdicts(tmp_path / "headroom" / "tt" / "spec" / "table.md", [])
+    assert crossed_table.part(column, "headroom", "tt", ROWS, runs, ["headroom"]) == (MISSING, True)
+    assert crossed_table.part(column, "headroom", "ss", ROWS, runs, ["ac"]) == (NOT_RUN, False)
 
 
 def test_heading_gives_unit_labels_and_limits():
@@ -165,30 +180,30 @@ def test_bad_markers_fail(notes):
 # Whole sweep
 # ----------------------------------------------------------------------------
 def sweep(tmp_path, drop=None, garble=None):
-    """A configuration from the real one, values for two corners and two benches, and the notes."""
+    """A configuration from the real one, runs of two benches at two corners, and the notes."""
     config = crossed_config.crossed(crossed_config.load(ROOT / "signoff/fanif.toml", ROOT))
     path = tmp_path / "crossed.toml"
     path.write_text(crossed_config.toml_text(config, "signoff/fanif.toml"))
     corners = ["ss_ll_3v_hot", "tt_lh_5v_cold"]
-    rows = {row["name"]: row for row in config["spec"]}
     for bench in ("mirror", "headroom"):
-        lines = []
-        for row in rows.values():
-            if row["figure"].startswith(bench + "."):
-                for corner in corners:
-                    for _, at in crossed_table.points(row, corner):
-                        where = " ".join([corner] + [f"{name}={value:g}" for name, value in at])
-                        value = 4.0 if row["name"] == "headroom_device" else 10.0
-                        if (row["name"], corner) != drop:
-                            lines.append(f"{row['name']},{where},{value},,schematic")
-        write_csv(tmp_path / bench / "spec" / "values.csv", lines)
+        for corner in corners:
+            lines, values = [], []
+            for row in config["spec"]:
+                if row["figure"].startswith(bench + ".") and (row["name"], corner) != drop:
+                    where = corner + (" lb=1" if "lb" in row.get("at", {}) else "")
+                    value = 4 if row["name"] == "headroom_device" else 10
+                    lines.append(f"| {row['about']} | - | {value} | | {where} | {value} | {value} | met |")
+                    values.append(f"{row['name']},{where},{value},,schematic")
+            folder = tmp_path / bench / corner / "spec"
+            write_verdicts(folder / "table.md", lines)
+            write_csv(folder / "values.csv", values)
     if garble:
-        (tmp_path / garble / "spec" / "values.csv").write_text("row,where,value\nmirror_lb,ss_ll_3v_hot,ten\n")
+        (tmp_path / garble / "tt_lh_5v_cold" / "spec" / "table.md").write_text("| Row |\n|---|\n| x |\n")
     (tmp_path / "revision").write_text("6a6f1b7 clean\n")
     notes = tmp_path / "notes.rst"
     notes.write_text(NOTES)
     argv = [str(path), str(tmp_path), str(notes), "--benches", "mirror headroom",
-            "--corners", ",".join(corners), "--command", "make crossed", "--revision", str(tmp_path / "revision")]
+            "--corners", " ".join(corners), "--command", "make crossed", "--revision", str(tmp_path / "revision")]
     return argv, notes
 
 
@@ -198,7 +213,7 @@ def test_sweep_writes_the_table(tmp_path):
     text = notes.read_text()
     assert "revision 6a6f1b7 with no uncommitted changes" in " ".join(text.split())
     assert "   * - ss_ll_3v_hot" in text and "   * - tt_lh_5v_cold" in text
-    assert "     - 10 / 10" in text
+    assert "     - 10 / 10" in text and "     - 4" in text
     assert f"- {MISSING}" not in text and f"/ {MISSING}" not in text
     assert "ff_hl_5v_hot" not in text
 
