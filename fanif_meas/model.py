@@ -79,13 +79,13 @@ def check_leaves(netlist):
         raise MeasurementError(f"{netlist}: no subckt {', '.join(missing)}")
 
 
-def prepare(folder, dut, init):
+def prepare(folder, dut, init, templates=TEMPLATES, decks=DECKS):
     """A fresh run folder with the decks, the DUT file and a start-up file."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for deck in DECKS:
-        shutil.copy(TEMPLATES / f"{deck}.sp", folder / f"{deck}.sp")
+    for deck in decks:
+        shutil.copy(templates / f"{deck}.sp", folder / f"{deck}.sp")
     (folder / "dut.spice").write_text("\n".join(dut) + "\n")
     (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
 
