@@ -224,8 +224,8 @@ The repository is laid out as follows.
 | rtl/ | SystemVerilog test sequencer |
 | flow/ | OpenROAD flow script, settings and constraints of the sequencer |
 | scripts/ | Scripts that draw the layout picture and the datasheet's plots |
-| benches/ | ngspice testbenches, one for each row group; benches/model holds the model bench's decks, benches/seq the sequencer's cosimulation deck, its wrapper and its reset test |
-| fanif_meas/ | Measurement scripts that the testbenches call after ngspice, the model fit and the sequencer bench |
+| benches/ | ngspice testbenches, one for each row group; benches/model holds the model bench's decks, benches/loops the loops bench's deck, benches/seq the sequencer's cosimulation deck, its wrapper and its reset test |
+| fanif_meas/ | Measurement scripts that the testbenches call after ngspice, the model fit, the loops bench and the sequencer bench |
 | tests/ | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Datasheet with its plots, design review, design notes and the selector layout picture |
