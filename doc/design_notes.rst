@@ -489,3 +489,77 @@ reads it with the slang front end.
 
 .. crossed-table-start
 .. crossed-table-end
+
+26. Third harmonic of the degenerated pair
+==========================================
+
+The hd3 stretch row (-50 dBc at 1 Vpp, 20 MHz, 5.0 V) is missed by 13 to
+17 dB, and the pair sets the figure. The table below gives each stage of the
+landed circuit and of three attempts. Every figure comes from a plain ngspice
+run of the hd3 deck with the pair's drains and sources saved, at 5.0 V, low
+band, with the selector extracted and the other leaves schematic. The
+attempts were scratch copies of fanif_amp, which are not committed. The
+figures are common-gate drains (differential), then the pair's drain dn, then
+out, in dBc.
+
+======= ===================== ===================== ===================== =====================
+Corner  Landed                Attempt 1             Attempt 2             Attempt 3
+======= ===================== ===================== ===================== =====================
+tt      -55.8 / -37.5 / -37.5 -58.4 / -34.1 / -34.1 -43.1 / -35.6 / -35.5 -58.9 / -38.3 / -38.2
+ss_cold -51.2 / -33.6 / -33.6 -50.5 / -28.4 / -28.5 -45.6 / -33.2 / -33.2 -50.3 / -27.7 / -27.7
+ss_hot  -55.7 / -37.6 / -37.6 -59.7 / -35.9 / -35.9 -41.4 / -34.2 / -34.1 -60.0 / -39.7 / -39.6
+ff_hot  -54.4 / -33.0 / -33.0 -63.8 / -38.5 / -38.4 -40.2 / -31.9 / -31.9 -64.6 / -41.8 / -41.7
+ff_cold -55.1 / -36.9 / -36.9 -55.5 / -31.3 / -31.3 -45.2 / -36.5 / -36.4 -56.5 / -35.0 / -35.0
+======= ===================== ===================== ===================== =====================
+
+The square-law estimate of the plan, HD3 = (3/16) m^2 k for a current swing
+m and a share k of 2/gm in the degeneration, does not describe the landed
+pair. Its drain dn sits at the DC level of its gate, because the load drop
+RD I2 and the common-gate drop RL I1 are both made by constant-gm currents
+in the same resistor unit. At 1 Vpp dn falls 0.51 V while the gate rises
+0.26 V, so the pair's drain-source voltage falls to 0.20 V (ff_hot) to
+0.32 V (ss_cold) at the peak, at or below its saturation voltage, and the
+device leaves saturation on every cycle. In a scratch run with ideal current
+sources in place of bleeds (tails 2.5 times the current, the sources
+carrying 60% of it, dn still at the gate's level) dn improved by only 1.8
+to 3.4 dB, and by 9.8 dB at ss_cold, where the current swing had been
+largest. With the ideal sources carrying more than the added current, so
+that dn sat 0.15 to 0.55 V above the gate, the best of these runs reached
+-51.6 dBc at out at tt and -50.6 dBc at ff_hot, but no better than
+-46.5 dBc at ss_cold, where the common-gate stage alone reads -51.2 to
+-51.7 dBc.
+
+* Attempt 1 put PMOS bleed sources (240/1 um) on dp and dn, biased from a
+  PMOS diode in fanif_amp that a copy of the tail current feeds through an
+  RC filter referred to vdd. The tails were doubled (120/2 um) and RS was
+  lengthened to hold the gain. The table shows the bleeds at 62.5% of the
+  tail current. At 75% every corner was worse still (-27.6 to -32.8 dBc at
+  out) and the gain fell by 2 dB. The load drop fell to 0.42 V (ss_cold) to
+  0.61 V (tt), less than the 0.51 V swing plus the bleed's saturation
+  voltage, so each bleed left saturation at the top of every cycle, and its
+  output conductance loaded dn.
+* Attempt 2 made the pair 400/1 um in place of 200/0.5 um at the same
+  current, to lower its drain-induced barrier lowering. The pair still left
+  saturation at the peak (0.25 V), the larger gate capacitance on the
+  common-gate drains worsened the common-gate stage by 10 to 14 dB, and the
+  flatness rose to 0.97 dB at ss_hot.
+* Attempt 3 shortened RD and RS to 0.8 of their length at the same current,
+  which lifts dn 0.11 to 0.24 V above the gate. The pair's drain-source
+  voltage at the peak rose to 0.36 to 0.46 V, and tt, ss_hot and ff_hot
+  improved by 1 to 9 dB. The current swing grows by the same factor, so at
+  ss_cold, where the tail current is lowest, the pair swings 90% of its
+  current and the figure fell to -27.7 dBc.
+
+The three attempts and the bound give one constraint. A bleed source on dn
+needs a load drop of at least 0.51 V plus its saturation voltage, about
+0.7 V, and the pair needs its drain at least 0.25 V above its gate, so the
+common-gate drop must be at least about 0.95 V at every corner at 5.0 V.
+Under constant-gm bias it is 0.60 V at ss_cold and 1.42 V at ff_hot. Raising
+it at ss_cold raises it at 3.0 V and 85 C as well, where the output DC level
+(0.985 V worst against 0.9 V) and the tails (about 0.8 V of saturation
+voltage) leave no room. A circuit that meets the row therefore needs the two
+stages' DC levels decoupled (for example AC coupling between the stages with
+the pair's gates biased from a replica of dn) or a common-gate current that
+does not fall at -40 C, and with either, tail devices of lower saturation
+voltage within the noise budget. The row stays on the list of open items
+with the landed circuit's figure.
