@@ -101,9 +101,11 @@ let margin_m47_v   = abs(@m.xbias.xm47.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs
 let margin_m48_v   = abs(@m.xbias.xm48.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xbias.xm48.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let margin_m49_v   = abs(@m.xbias.xm49.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xbias.xm49.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let margin_m50_v   = abs(@m.xbias.xm50.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xbias.xm50.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_m51_v   = abs(@m.xbias.xm51.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xbias.xm51.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let margin_m52_v   = abs(@m.xbias.xm52.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xbias.xm52.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 
-compose bias_devices values 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50
-let bias_margins = vector(47)
+compose bias_devices values 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52
+let bias_margins = vector(49)
 let bias_margins[0] = margin_m1_v
 let bias_margins[1] = margin_m2_v
 let bias_margins[2] = margin_m3_v
@@ -151,6 +153,8 @@ let bias_margins[43] = margin_m47_v
 let bias_margins[44] = margin_m48_v
 let bias_margins[45] = margin_m49_v
 let bias_margins[46] = margin_m50_v
+let bias_margins[47] = margin_m51_v
+let bias_margins[48] = margin_m52_v
 
 let bias_margin_v = minimum(bias_margins)
 let bias_margin_device = 0
@@ -168,7 +172,8 @@ print margin_m22_v margin_m23_v margin_m24_v margin_m25_v margin_m26_v margin_m2
 print margin_m28_v margin_m29_v margin_m30_v margin_m31_v margin_m32_v margin_m33_v
 print margin_m34_v margin_m35_v margin_m36_v margin_m37_v margin_m38_v margin_m39_v
 print margin_m40_v margin_m41_v margin_m42_v margin_m43_v margin_m44_v margin_m45_v
-print margin_m46_v margin_m47_v margin_m48_v margin_m49_v margin_m50_v
+print margin_m46_v margin_m47_v margin_m48_v margin_m49_v margin_m50_v margin_m51_v
+print margin_m52_v
 print bias_margin_v bias_margin_device
 
 * ----------------------------------------------------------------------------

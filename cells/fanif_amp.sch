@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=sp}
-T {input, current density of the core so 2/gm tracks RS} 140 50 0 0 0.2 0.2 {}
+T {input, 2/gm a fifth of the degeneration, so its spread moves the gain little} 140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=M2 W=200 L=0.5 nf=10 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l6 sig_type=std_logic lab=inn}
@@ -49,7 +49,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R4 W=2 L=14.4 model=res_high_p
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l19 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {RD, two units a side, drop equal to the RL drop} 1740 50 0 0 0.2 0.2 {}
+T {RD, two units a side, drop equal to the RL drop at tt} 1740 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=R5 W=2 L=14.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 270 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l22 sig_type=std_logic lab=dp}
@@ -65,13 +65,13 @@ C {devices/lab_pin.sym} 840 270 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 840 330 0 1 {name=l28 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {RD unit} 780 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 300 0 0 {name=M3 W=60 L=2 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1160 300 0 0 {name=M3 W=60 L=1.5 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1180 270 0 1 {name=l30 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1140 300 0 0 {name=l31 sig_type=std_logic lab=vtf}
 C {devices/lab_pin.sym} 1180 330 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 300 0 1 {name=l33 sig_type=std_logic lab=vss}
-T {tail, long and low gm, 16x the vtail diode} 1100 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 300 0 0 {name=M4 W=60 L=2 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {tail, 16x the vtail diode, 1.5 um long so that it stays saturated at 3.0 V and 85 C with low resistors} 1100 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 300 0 0 {name=M4 W=60 L=1.5 nf=4 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1500 270 0 1 {name=l34 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l35 sig_type=std_logic lab=vtf}
 C {devices/lab_pin.sym} 1500 330 0 1 {name=l36 sig_type=std_logic lab=vss}

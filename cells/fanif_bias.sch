@@ -8,8 +8,10 @@ T {--------------------------------------------
 fanif_bias.sch : Constant-gm core and bias distribution
 --------------------------------------------} -400 -520 0 0 0.4 0.4 {}
 T {The core current scales as 1/(mu R^2) with R1 and R8 to R12 the loads' own unit, so 1/gm of the} -400 -400 0 0 0.25 0.25 {}
-T {common-gate and degenerated pairs follows the load resistors over corners. vcg and vbn} -400 -370 0 0 0.25 0.25 {}
-T {are buffered, so that a band change does not pull them for longer than the switch-over allows.} -400 -340 0 0 0.25 0.25 {}
+T {common-gate pairs follows the load resistors over corners. The tail line takes half of its typical} -400 -370 0 0 0.25 0.25 {}
+T {current from ibias, so that at 3.0 V and 85 C with low resistors the degenerated pair's drops} -400 -340 0 0 0.25 0.25 {}
+T {leave the tails and the follower their headroom. vcg and vbn are buffered, so that a band change} -400 -310 0 0 0.25 0.25 {}
+T {does not pull them for longer than the switch-over allows.} -400 -280 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -140 0 0 {name=p3 lab=ibias}
@@ -203,24 +205,24 @@ C {devices/lab_pin.sym} 520 1470 0 1 {name=l119 sig_type=std_logic lab=vr6}
 C {devices/lab_pin.sym} 520 1530 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 1500 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {replica unit} 460 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1500 0 0 {name=M26 W=40 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 1500 0 0 {name=M26 W=20 L=4 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 860 1530 0 1 {name=l122 sig_type=std_logic lab=p26}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l123 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 860 1470 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 1500 0 1 {name=l125 sig_type=std_logic lab=vdd}
-T {tail bias mirror} 780 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 1500 0 0 {name=M27 W=20 L=1 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+T {tail bias mirror, the core's half of the tail line} 780 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 1500 0 0 {name=M27 W=10 L=1 nf=2 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1180 1530 0 1 {name=l126 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 1140 1500 0 0 {name=l127 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1180 1470 0 1 {name=l128 sig_type=std_logic lab=p26}
 C {devices/lab_pin.sym} 1180 1500 0 1 {name=l129 sig_type=std_logic lab=vdd}
 T {cascode} 1100 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 1500 0 0 {name=M28 W=15 L=8 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 1500 0 0 {name=M28 W=15 L=6 nf=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1500 1470 0 1 {name=l130 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 1460 1500 0 0 {name=l131 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 1500 1530 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1500 1500 0 1 {name=l133 sig_type=std_logic lab=vss}
-T {tail diode, W/L a sixteenth of a tail, long for matching} 1420 1550 0 0 0.2 0.2 {}
+T {tail diode, W/L a sixteenth of a tail, four tail lengths for matching} 1420 1550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1500 0 0 {name=M29 W=10 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
 C {devices/lab_pin.sym} 1820 1530 0 1 {name=l134 sig_type=std_logic lab=p29}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l135 sig_type=std_logic lab=vpb}
@@ -433,3 +435,15 @@ C {devices/lab_pin.sym} 520 3570 0 1 {name=l265 sig_type=std_logic lab=rd4}
 C {devices/lab_pin.sym} 520 3630 0 1 {name=l266 sig_type=std_logic lab=dsrc}
 C {devices/lab_pin.sym} 500 3600 0 0 {name=l267 sig_type=std_logic lab=vss}
 T {M32 drain load unit} 460 3650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 840 3600 0 0 {name=M51 W=11.75 L=2 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 860 3630 0 1 {name=l268 sig_type=std_logic lab=p51}
+C {devices/lab_pin.sym} 820 3600 0 0 {name=l269 sig_type=std_logic lab=vpb}
+C {devices/lab_pin.sym} 860 3570 0 1 {name=l270 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 3600 0 1 {name=l271 sig_type=std_logic lab=vdd}
+T {ibias half of the tail line, 23.5 uA, as M3 is to 20 uA} 780 3650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1160 3600 0 0 {name=M52 W=11.75 L=1 nf=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 1180 3630 0 1 {name=l272 sig_type=std_logic lab=vtail}
+C {devices/lab_pin.sym} 1140 3600 0 0 {name=l273 sig_type=std_logic lab=vcpi}
+C {devices/lab_pin.sym} 1180 3570 0 1 {name=l274 sig_type=std_logic lab=p51}
+C {devices/lab_pin.sym} 1180 3600 0 1 {name=l275 sig_type=std_logic lab=vdd}
+T {cascode} 1100 3650 0 0 0.2 0.2 {}
