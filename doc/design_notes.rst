@@ -563,3 +563,56 @@ the pair's gates biased from a replica of dn) or a common-gate current that
 does not fall at -40 C, and with either, tail devices of lower saturation
 voltage within the noise budget. The row stays on the list of open items
 with the landed circuit's figure.
+
+27. Headroom at 3.0 V and 85 C with low resistors
+=================================================
+
+The crossed corners of note 18 were run again on the rebuilt bias (testmode
+and headroom benches, ``signoff sim`` on the configuration that ``make
+crossed`` generates, no mismatch, selector extracted, other leaves
+schematic). At 3.0 V and 85 C with ss devices and low resistors the test-mode
+error still read 1.98 dB with low capacitors and 3.25 dB with high ones, and
+the output DC level 0.855 V. A constant-gm current goes as 1/(mu R^2), and
+there it is 1.48 times its typical value. The common-gate drop reached
+1.43 V, the pair's sources sat at 0.61 V, and the tails were 0.17 V inside
+triode, so the common-mode half of the one-leg injection reached out (its
+term read 2.27 dB against 0.16 dB at tt).
+
+The first attempt (note 18) doubled the tails and their diode. The second
+took 40% of the sink, vcg replica and tail currents from ibias in place of
+the core. It left the tails 0.16 V in saturation and the output at 0.95 V
+there, but the gain over the locked corners then spanned 12.76 to 15.09 dB
+in place of 13.17 to 14.58 dB, and function_corners read 1.63 dB at ff_hot
+and 3.0 V against 2 dB, so it was not taken.
+
+The third attempt, which stands, leaves the sinks and the vcg replica on
+the core and takes half of the tail line's typical current from ibias (M51
+and M52 in fanif_bias), so the pair's current and its load drop no longer
+grow as 1/(mu R^2). The tails were tried at three lengths with the diode at
+four times the tail's length, so that the ratio of 16 holds. The table gives
+the test-mode error (low band) at four crossed corners and at tt, and the
+least margin of the signal-path devices at the two hot, low-resistor corners
+(headroom bench), from single ``signoff sim`` runs without mismatch.
+
+=============== ========= ========= ========= ========= ===== ============= =============
+Tails           ss, R low ss, R low tt, R low ff, R low tt    Margin, ss,   Margin, ff,
+                C low     C high    C high    C high          R low, 3.0 V  R low, 3.0 V
+                3.0 V hot 3.0 V hot 5.0 V     5.0 V                         
+                (dB)      (dB)      cold (dB) cold (dB) (dB)  hot (V)       hot (V)
+=============== ========= ========= ========= ========= ===== ============= =============
+60/2 um         1.25      2.50      1.40      1.39      0.14  -0.05         0.088
+60/1.5 um       0.98      2.24      1.43      1.43      0.18  0.032         0.165
+60/1 um         0.81      2.06      1.51      1.51      0.27  0.129         0.251
+=============== ========= ========= ========= ========= ===== ============= =============
+
+Shorter tails keep more margin, but their output conductance and drain
+capacitance pass more of the injection's common mode, whose term at tt rises
+from 0.16 dB (2 um) to 0.20 dB (1.5 um) and 0.28 dB (1 um). At the
+low-resistor, high-capacitor corners at -40 C, where the injector itself is
+1.25 dB high (note 18), the 1 um tails pushed the error over 1.5 dB. The
+tails are 60/1.5 um. The output DC level at the hot, low-resistor corners is
+now above 1.0 V. Two cases stay open: the test-mode error at 3.0 V, 85 C
+with ss devices, low resistors and high capacitors (2.24 dB, where the
+common-mode term still reads 1.23 dB with the tails in saturation), and the
+tails' margin of 0.03 V at the same corner with low capacitors, against
+0.1 V. The make crossed table of note 25 is the run of this circuit.

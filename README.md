@@ -17,10 +17,16 @@ switch sits in series with the signal. A source-degenerated pair in isolated
 p-wells converts the shared drains to one output, and a follower in an
 isolated p-well drives the ADC.
 
-The sinks and tails are biased from a constant-gm core whose resistor is the
-same res_high_po unit as the loads, so 1/gm of both pairs follows the
-resistors and the gain is close to a resistor ratio. The bench current ibias
-starts the core and sets the follower current and the cascode biases.
+The sinks and tails are biased from a constant-gm core whose resistor is
+made of the loads' res_high_po unit, so 1/gm of both pairs follows the
+resistors and the gain is close to a resistor ratio. The degenerated pair's
+tail line takes half of its typical current from the core and half from
+ibias. A pure constant-gm current grows as 1/(mu R^2), and at 3.0 V and
+85 C with low resistors its drops left the tails in triode and the output
+below its DC window (design notes, sections 18 and 27). The bench current
+ibias also starts the core and sets the follower current and the cascode
+biases. vcg and vbn are driven by unity-gain buffers, so a band change does
+not pull them.
 
 In test mode, test_in drives the n-leg source node of the latched band
 through three res_high_po units (6.6 kohm), a 1.07 pF MIM capacitor and an
@@ -38,7 +44,7 @@ injector's switch is open.
                  ^    ^
  test_in --> injector: R + MIM into the n leg of each pair, switched at the pair end
  sel_lb, test_en (vddl) --> decode, injector latch --> level shifters --> switches
- ibias (20 uA) --> constant-gm core, cascoded mirrors --> vbn, vcg, vsrc, vtail, vfol
+ ibias (20 uA) --> constant-gm core and ibias mirrors, buffers --> vbn, vcg, vsrc, vtail, vfol
 ```
 
 The selector is drawn in Magic by layout/fanif_selector.tcl with the PDK's
