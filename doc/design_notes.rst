@@ -488,14 +488,537 @@ reads it with the slang front end.
 =================================
 
 .. crossed-table-start
+
+``make crossed`` wrote this part, run as ``make crossed`` on revision c2bb900
+with no uncommitted changes. Each bench ran at each corner below without
+mismatch, with the selector extracted and the other leaves on their
+schematics.
+
+The corners are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Resistors
+     - Capacitors
+     - vdd (V)
+     - Temperature (C)
+     - vddl (V)
+   * - ss_hh_5v_cold
+     - ss
+     - high
+     - high
+     - 5.0
+     - -40
+     - 1.98
+   * - ss_hh_5v_hot
+     - ss
+     - high
+     - high
+     - 5.0
+     - 85
+     - 1.98
+   * - ff_ll_3v_cold
+     - ff
+     - low
+     - low
+     - 3.0
+     - -40
+     - 1.62
+   * - ff_ll_3v_hot
+     - ff
+     - low
+     - low
+     - 3.0
+     - 85
+     - 1.62
+   * - ss_ll_3v_cold
+     - ss
+     - low
+     - low
+     - 3.0
+     - -40
+     - 1.62
+   * - ss_ll_3v_hot
+     - ss
+     - low
+     - low
+     - 3.0
+     - 85
+     - 1.62
+   * - ff_hh_5v_cold
+     - ff
+     - high
+     - high
+     - 5.0
+     - -40
+     - 1.98
+   * - ff_hh_3v_hot
+     - ff
+     - high
+     - high
+     - 3.0
+     - 85
+     - 1.62
+   * - tt_hh_3v_cold
+     - tt
+     - high
+     - high
+     - 3.0
+     - -40
+     - 1.62
+   * - tt_ll_5v_hot
+     - tt
+     - low
+     - low
+     - 5.0
+     - 85
+     - 1.8
+   * - sf_hl_3v_hot
+     - sf
+     - high
+     - low
+     - 3.0
+     - 85
+     - 1.62
+   * - fs_lh_5v_cold
+     - fs
+     - low
+     - high
+     - 5.0
+     - -40
+     - 1.98
+   * - ss_lh_3v_hot
+     - ss
+     - low
+     - high
+     - 3.0
+     - 85
+     - 1.62
+   * - tt_lh_5v_cold
+     - tt
+     - low
+     - high
+     - 5.0
+     - -40
+     - 1.8
+   * - ff_lh_5v_cold
+     - ff
+     - low
+     - high
+     - 5.0
+     - -40
+     - 1.98
+   * - ss_hl_3v_cold
+     - ss
+     - high
+     - low
+     - 3.0
+     - -40
+     - 1.62
+   * - tt_hl_3v_hot
+     - tt
+     - high
+     - low
+     - 3.0
+     - 85
+     - 1.62
+   * - ff_hl_5v_hot
+     - ff
+     - high
+     - low
+     - 5.0
+     - 85
+     - 1.98
+
+The signal figures are given below. Each cell is the worst value that signoff
+reported for that row at that corner (over both bands, or over 3.0 and 5.0 V
+where the row runs more than once), in bold where signoff reported the row
+missed. A figure that its run did not give reads missing, and a bench left out
+of the run reads not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB), lb / hb, 12 to 16
+     - Flatness (dB), lb / hb, at most 1
+     - Rejection (dB), lb / hb, at least 40
+     - Noise (nV/rtHz), lb / hb, at most 6
+     - Test-mode error (dB), lb / hb, at most 1.5
+     - Band difference (dB), at most 0.3
+     - Off pair Vgs (V), lb / hb, at most 0.49
+     - Switch gain error (dB), at most 2
+     - Switch-over (ns), at most 200
+   * - ss_hh_5v_cold
+     - 14.78 / 14.78
+     - 0.4026 / 0.4025
+     - 60.39 / 60.05
+     - 2.955 / 2.954
+     - 0.2922 / 0.2921
+     - 8.203e-05
+     - -0.377 / -0.377
+     - 0.8845
+     - 200
+   * - ss_hh_5v_hot
+     - 14.56 / 14.56
+     - 0.4386 / 0.4386
+     - 59.87 / 59.56
+     - 3.654 / 3.654
+     - 0.02047 / 0.0205
+     - 2.722e-05
+     - -0.667 / -0.667
+     - 0.6777
+     - 130
+   * - ff_ll_3v_cold
+     - 13.18 / 13.18
+     - 0.2544 / 0.2543
+     - 61.47 / 61.07
+     - 3.05 / 3.05
+     - 0.1262 / 0.1262
+     - 2.803e-05
+     - -0.4475 / -0.4475
+     - 0.7775
+     - 130
+   * - ff_ll_3v_hot
+     - 12.6 / 12.6
+     - 0.251 / 0.2509
+     - 61.24 / 60.43
+     - 3.775 / 3.775
+     - 0.4205 / 0.4201
+     - 0.0003897
+     - -0.8139 / -0.8139
+     - 1.353
+     - 155
+   * - ss_ll_3v_cold
+     - 13.16 / 13.16
+     - 0.2168 / 0.2167
+     - 61.45 / 61.05
+     - 3.026 / 3.026
+     - 0.13 / 0.13
+     - 3.507e-05
+     - -0.456 / -0.456
+     - 0.8069
+     - 140
+   * - ss_ll_3v_hot
+     - 12.85 / 12.85
+     - 0.2185 / 0.2186
+     - 61.53 / 60.15
+     - 3.858 / 3.857
+     - 0.9832 / 0.9824
+     - 0.0007428
+     - -0.8197 / -0.8197
+     - 1.106
+     - **245**
+   * - ff_hh_5v_cold
+     - 14.67 / 14.67
+     - 0.4674 / 0.4673
+     - 60.39 / 60.05
+     - 2.991 / 2.99
+     - 0.2773 / 0.2772
+     - 9.087e-05
+     - -0.3731 / -0.3731
+     - 0.7898
+     - 175
+   * - ff_hh_3v_hot
+     - 14.01 / 14.01
+     - 0.4952 / 0.4951
+     - 59.68 / 59.31
+     - 3.714 / 3.713
+     - 0.01481 / 0.01467
+     - 0.0001471
+     - -0.6301 / -0.6301
+     - 0.563
+     - 155
+   * - tt_hh_3v_cold
+     - 14.57 / 14.57
+     - 0.4379 / 0.4378
+     - 59.99 / 59.65
+     - 3.008 / 3.008
+     - 0.2827 / 0.2826
+     - 8.114e-05
+     - -0.3589 / -0.3589
+     - 0.8544
+     - 150
+   * - tt_ll_5v_hot
+     - 13.19 / 13.19
+     - 0.2469 / 0.2468
+     - 61.26 / 60.92
+     - 3.716 / 3.716
+     - 0.07383 / 0.07383
+     - 1.442e-06
+     - -0.8667 / -0.8667
+     - 1.256
+     - 125
+   * - sf_hl_3v_hot
+     - 13.96 / 13.96
+     - 0.4477 / 0.4477
+     - 59.7 / 59.3
+     - 3.729 / 3.729
+     - 0.9489 / 0.9492
+     - 0.0002112
+     - -0.632 / -0.632
+     - 0.4896
+     - 145
+   * - fs_lh_5v_cold
+     - 13.39 / 13.39
+     - 0.2423 / 0.2422
+     - 61.77 / 61.46
+     - 3.002 / 3.002
+     - 1.424 / 1.424
+     - 1.453e-05
+     - -0.4725 / -0.4725
+     - 0.7645
+     - 125
+   * - ss_lh_3v_hot
+     - 12.87 / 12.87
+     - 0.2187 / 0.2187
+     - 61.52 / 60.17
+     - 3.824 / 3.823
+     - **2.237** / **2.236**
+     - 0.0006814
+     - -0.8196 / -0.8196
+     - 1.084
+     - **245**
+   * - tt_lh_5v_cold
+     - 13.39 / 13.39
+     - 0.2369 / 0.2369
+     - 61.79 / 61.45
+     - 3.014 / 3.014
+     - 1.432 / 1.432
+     - 3.405e-05
+     - -0.4695 / -0.4695
+     - 0.7591
+     - 130
+   * - ff_lh_5v_cold
+     - 13.38 / 13.38
+     - 0.2574 / 0.2574
+     - 61.81 / 61.47
+     - 3.025 / 3.025
+     - 1.427 / 1.427
+     - 3.488e-05
+     - -0.4662 / -0.4662
+     - 0.7552
+     - 125
+   * - ss_hl_3v_cold
+     - 14.58 / 14.58
+     - 0.4075 / 0.4074
+     - 60.01 / 59.64
+     - 3.001 / 3.001
+     - 0.7498 / 0.7499
+     - 0.0001038
+     - -0.3618 / -0.3618
+     - 0.865
+     - 150
+   * - tt_hl_3v_hot
+     - 14.05 / 14.05
+     - 0.4604 / 0.4603
+     - 59.68 / 59.28
+     - 3.705 / 3.705
+     - 0.9392 / 0.9394
+     - 0.000198
+     - -0.6368 / -0.6368
+     - 0.6173
+     - 155
+   * - ff_hl_5v_hot
+     - 14.4 / 14.4
+     - 0.5091 / 0.5091
+     - 59.9 / 59.57
+     - 3.695 / 3.695
+     - 1.019 / 1.019
+     - 5.438e-05
+     - -0.6548 / -0.6548
+     - 0.5426
+     - 130
+
+The levels and margins are given below. HD3 is taken at 5.0 V. The device is
+the number of the least margin in the headroom bench's device list.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power-up (us), at most 5
+     - Mirror ratio, lb / hb, 9.7 to 10.3
+     - Bias margin (V), at least 0.15
+     - Output above vss (V), at least 0.9
+     - Output below vdd (V), at least 0.9
+     - HD3 (dBc), CG / pair / out, out at most -50
+     - Headroom (V), at least 0.1
+     - Device
+   * - ss_hh_5v_cold
+     - 0.2
+     - 10.22 / 10.22
+     - 0.1806
+     - 3.047
+     - 1.952
+     - -47.74 / -33.79 / **-33.75**
+     - 0.2097
+     - 8
+   * - ss_hh_5v_hot
+     - 0.2
+     - 10.06 / 10.06
+     - 0.1915
+     - 2.851
+     - 2.149
+     - -53.99 / -36.24 / **-36.18**
+     - 0.3599
+     - 8
+   * - ff_ll_3v_cold
+     - 0.22
+     - 10.05 / 10.05
+     - 0.1653
+     - 1.245
+     - 1.755
+     - -53.14 / -35.59 / **-35.54**
+     - 0.2453
+     - 8
+   * - ff_ll_3v_hot
+     - 0.43
+     - 10.04 / 10.04
+     - **-0.2381**
+     - 1.041
+     - 1.959
+     - -63.74 / -41.2 / **-41.09**
+     - 0.165
+     - 4
+   * - ss_ll_3v_cold
+     - 0.27
+     - 10.05 / 10.05
+     - **0.1114**
+     - 1.194
+     - 1.806
+     - -57.93 / -39.21 / **-39.14**
+     - 0.2473
+     - 8
+   * - ss_ll_3v_hot
+     - 0.52
+     - 10.03 / 10.03
+     - **-0.3369**
+     - 1.005
+     - 1.995
+     - -66.57 / -44.66 / **-44.5**
+     - **0.03242**
+     - 4
+   * - ff_hh_5v_cold
+     - 0.2
+     - 10.24 / 10.24
+     - 0.1883
+     - 3.084
+     - 1.916
+     - -45.06 / -24.84 / **-24.84**
+     - 0.2107
+     - 8
+   * - ff_hh_3v_hot
+     - 0.38
+     - 10.04 / 10.04
+     - 0.2099
+     - 1.04
+     - 1.96
+     - -48.14 / -27.19 / **-27.18**
+     - 0.3343
+     - 8
+   * - tt_hh_3v_cold
+     - 0.4
+     - 10.05 / 10.05
+     - 0.184
+     - 1.164
+     - 1.836
+     - -45.61 / -29.12 / **-29.1**
+     - 0.1945
+     - 8
+   * - tt_ll_5v_hot
+     - 0.2
+     - 10.06 / 10.06
+     - 0.1603
+     - 2.848
+     - 2.152
+     - -65.81 / -43.25 / **-43.12**
+     - 0.4791
+     - 8
+   * - sf_hl_3v_hot
+     - 0.37
+     - 10.04 / 10.04
+     - 0.197
+     - 1.073
+     - 1.927
+     - -47.74 / -24.43 / **-24.42**
+     - 0.334
+     - 8
+   * - fs_lh_5v_cold
+     - 0.2
+     - 10.14 / 10.14
+     - 0.1522
+     - 3.06
+     - 1.94
+     - -58.29 / -39.72 / **-39.65**
+     - 0.2651
+     - 8
+   * - ss_lh_3v_hot
+     - 0.53
+     - 10.03 / 10.03
+     - **-0.3369**
+     - 1.005
+     - 1.995
+     - -66.63 / -44.71 / **-44.55**
+     - **0.03242**
+     - 4
+   * - tt_lh_5v_cold
+     - 0.2
+     - 10.15 / 10.15
+     - 0.1603
+     - 3.121
+     - 1.879
+     - -56.28 / -38.13 / **-38.07**
+     - 0.2636
+     - 8
+   * - ff_lh_5v_cold
+     - 0.2
+     - 10.15 / 10.15
+     - 0.1769
+     - 3.148
+     - 1.852
+     - -53.23 / -35.67 / **-35.63**
+     - 0.2635
+     - 8
+   * - ss_hl_3v_cold
+     - 0.37
+     - 10.05 / 10.05
+     - 0.1708
+     - 1.148
+     - 1.852
+     - -47.68 / -33.71 / **-33.67**
+     - 0.1949
+     - 8
+   * - tt_hl_3v_hot
+     - 0.37
+     - 10.04 / 10.04
+     - 0.1886
+     - 1.015
+     - 1.985
+     - -49.97 / -31.55 / **-31.52**
+     - 0.3357
+     - 8
+   * - ff_hl_5v_hot
+     - 0.2
+     - 10.07 / 10.07
+     - 0.2283
+     - 2.902
+     - 2.098
+     - -48.12 / -27.13 / **-27.12**
+     - 0.3583
+     - 8
+
 .. crossed-table-end
 
 26. Third harmonic of the degenerated pair
 ==========================================
 
-The hd3 stretch row (-50 dBc at 1 Vpp, 20 MHz, 5.0 V) is missed by 13 to
-17 dB, and the pair sets the figure. The table below gives each stage of the
-landed circuit and of three attempts. Every figure comes from a plain ngspice
+The hd3 stretch row (-50 dBc at 1 Vpp, 20 MHz, 5.0 V) was missed by 13 to
+17 dB in revision a780748, and the pair sets the figure. The table below
+gives each stage of that circuit and of three attempts on it. Every figure comes from a plain ngspice
 run of the hd3 deck with the pair's drains and sources saved, at 5.0 V, low
 band, with the selector extracted and the other leaves schematic. The
 attempts were scratch copies of fanif_amp, which are not committed. The
@@ -503,7 +1026,7 @@ figures are common-gate drains (differential), then the pair's drain dn, then
 out, in dBc.
 
 ======= ===================== ===================== ===================== =====================
-Corner  Landed                Attempt 1             Attempt 2             Attempt 3
+Corner  a780748               Attempt 1             Attempt 2             Attempt 3
 ======= ===================== ===================== ===================== =====================
 tt      -55.8 / -37.5 / -37.5 -58.4 / -34.1 / -34.1 -43.1 / -35.6 / -35.5 -58.9 / -38.3 / -38.2
 ss_cold -51.2 / -33.6 / -33.6 -50.5 / -28.4 / -28.5 -45.6 / -33.2 / -33.2 -50.3 / -27.7 / -27.7
@@ -513,8 +1036,8 @@ ff_cold -55.1 / -36.9 / -36.9 -55.5 / -31.3 / -31.3 -45.2 / -36.5 / -36.4 -56.5 
 ======= ===================== ===================== ===================== =====================
 
 The square-law estimate of the plan, HD3 = (3/16) m^2 k for a current swing
-m and a share k of 2/gm in the degeneration, does not describe the landed
-pair. Its drain dn sits at the DC level of its gate, because the load drop
+m and a share k of 2/gm in the degeneration, does not describe the pair
+of a780748. Its drain dn sits at the DC level of its gate, because the load drop
 RD I2 and the common-gate drop RL I1 are both made by constant-gm currents
 in the same resistor unit. At 1 Vpp dn falls 0.51 V while the gate rises
 0.26 V, so the pair's drain-source voltage falls to 0.20 V (ff_hot) to
@@ -561,8 +1084,11 @@ voltage) leave no room. A circuit that meets the row therefore needs the two
 stages' DC levels decoupled (for example AC coupling between the stages with
 the pair's gates biased from a replica of dn) or a common-gate current that
 does not fall at -40 C, and with either, tail devices of lower saturation
-voltage within the noise budget. The row stays on the list of open items
-with the landed circuit's figure.
+voltage within the noise budget. The row stays on the list of open items.
+With the tail line of note 27 the pair's current no longer grows at ff_hot,
+so its drain sits above its gate there, and single hd3 runs of that circuit
+read -41.1 dBc at ff_hot and -33.8 dBc at ss_cold, which now sets the
+figure. The whole run's figures are in the README.
 
 27. Headroom at 3.0 V and 85 C with low resistors
 =================================================
