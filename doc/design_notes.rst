@@ -1137,8 +1137,37 @@ from 0.16 dB (2 um) to 0.20 dB (1.5 um) and 0.28 dB (1 um). At the
 low-resistor, high-capacitor corners at -40 C, where the injector itself is
 1.25 dB high (note 18), the 1 um tails pushed the error over 1.5 dB. The
 tails are 60/1.5 um. The output DC level at the hot, low-resistor corners is
-now above 1.0 V. Two cases stay open: the test-mode error at 3.0 V, 85 C
-with ss devices, low resistors and high capacitors (2.24 dB, where the
-common-mode term still reads 1.23 dB with the tails in saturation), and the
-tails' margin of 0.03 V at the same corner with low capacitors, against
-0.1 V. The make crossed table of note 25 is the run of this circuit.
+now above 1.0 V. Three cases stay open. The test-mode error at 3.0 V, 85 C
+with ss devices, low resistors and high capacitors reads 2.24 dB, where the
+common-mode term still reads 1.23 dB with the tails in saturation. The tails
+keep 0.03 V of margin at 3.0 V, 85 C with ss devices and low resistors,
+against 0.1 V. At the hot, low-resistor corners at 3.0 V the vcg replica's
+cascode M24 leaves saturation, because the replica's resistor drop grows as
+1/(mu R) like the common-gate drop, and the vbn buffer's tail M47 keeps
+0.11 V at -40 C. The make crossed table of note 25 is the run of this
+circuit.
+
+The half of the tail current that comes from ibias no longer follows the
+corner, so 2/gm of the pair tracks RS less closely. In the clean-clone run
+of revision bb4d4a8 the gain spans 13.18 to 14.60 dB over the locked
+corners, as before, but function_corners reads 1.35 dB at ff_hot and 3.0 V
+against 0.90 dB in the run of revision A (8936720) and 2 dB allowed. Its
+cause was not analysed. The test-mode gain now reaches 14.89 dB at ss_cold. The sequencer's gain window
+was set from revision A's spread (12.80 to 15.04 dB before its margin for
+dither noise), so a part 0.3 dB high from mismatch at ss_cold would sit
+inside that margin. The window is set again with the 20 dB step of the
+sequencer.
+
+28. Supply rejection
+====================
+
+The output is one drain of the degenerated pair, whose loads RD return to
+vdd, and the follower copies that drain, so supply ripple reaches out almost
+unattenuated. The psrr bench puts 1 V of AC on vdd with the IF sources at
+zero and prints the gain to out at 1, 10 and 50 MHz in each band, judged by
+no row. In the clean-clone run of revision bb4d4a8 it read -0.68 dB
+(ff_cold, 1 MHz) to -1.34 dB (ss_hot, 1 MHz), about 15 dB below the signal
+gain, with the high band within 0.002 dB of the low band. 10 mVpp of ripple
+at 10 MHz therefore gives about 9 mVpp at out, two codes of a 10-bit
+converter over 4 V. No limit is set until the pair's loads have a regulated
+rail, the first candidate of a later revision.

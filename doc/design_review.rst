@@ -343,3 +343,172 @@ Three further cases of the second review of the plan are covered as below.
      - testmode_lb, testmode_hb, testmode_diff, testmode_diff_mc,
        function_tt, function_corners; the measurement tests with unequal
        values in both orders.
+
+7. Review of revision A as built
+================================
+
+Revision A was run again from a clean clone, read as netlists, and measured
+on points that no row names: the HD3 of each stage, supply rejection, input
+return loss, peaking with 3 and 10 pF on out, a large signal on the
+deselected band and the headroom of the bias devices. The reviewer ran single
+benches at one corner. The findings are numbered on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17. 1 V of AC on vdd reaches out at -0.6 to -1.2 dB from 1 to
+       100 MHz, about -15 dB referred to the input: 10 mVpp of ripple
+       gives two codes of a 10-bit ADC. The output is one drain of the
+       degenerated pair, whose loads return to vdd.
+     - Serious
+     - Measured and stated. A regulated rail for the amplifier's loads is
+       the first candidate of a later revision, and no limit is set until
+       it exists.
+     - The psrr bench's figures at 1, 10 and 50 MHz, each band, every
+       corner, printed by rows with no limit.
+   * - 18. The core's diode device had 0.089 V of Vds above Vdsat at
+       ff_hot, and the sink cascode 0.14 V.
+     - Moderate
+     - The core was rebuilt with cascode biases that follow its own
+       saturation voltage, so every core, mirror and buffer device keeps at
+       least 0.15 V of margin at the five locked corners. At three crossed
+       corners the vcg replica cascode M24 and the vbn buffer tail M47 still
+       fall below it (design note 27, list of open items).
+     - bias_margin (mirror bench, least margin of every core and mirror
+       device) at five corners; the crossed corners in ``make crossed``.
+   * - 19. The core resistor was one 4/13.4 um body, not the loads' 2/10.9 um
+       unit, although the documents said it was.
+     - Moderate
+     - The core resistor R1 is three parallel strings of two load units
+       (W = 2 um, L = 10.9 um).
+     - gain_lb, gain_hb and gain_mc over the corners.
+   * - 20. HD3 at 1 Vpp is set by the degenerated pair alone: -33.0 to
+       -37.5 dBc at its drain against -51.4 to -55.8 dBc at the common-gate
+       drains.
+     - For revision B
+     - Three attempts on the pair are recorded in design note 26, with the
+       analysis that bounds them. The pair leaves saturation at the peak
+       because its drain sits at its gate's DC level. The row stays on the
+       list of open items.
+     - The hd3 stretch row at five corners, with the HD3 of the common-gate
+       drains and of the pair's drain printed beside it.
+
+The reviewer found these sound: input return loss of at least 11.4 dB
+(ff_cold, 10 MHz), no peaking from 100 MHz to 3 GHz with 3 or 10 pF on out,
+65 dB of rejection with 0.8 V peak a leg on the deselected band at ss_cold,
+the sequencer's arithmetic and windows, and the injector's impedance.
+Sampling kickback from the ADC and mismatch beyond the configured rows were
+not part of that review.
+
+8. Review of the revision B plan
+================================
+
+The plan for revision B (the rebuilt amplifier, a second gain setting, the
+drawn amplifier, injector and bias core) was read with findings 1 to 20 and
+the built revision A, by hand and with no simulation. Findings 21, 22, 25 and
+26 concern the 20 dB setting, which is a later part of revision B; their
+covering rows do not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21. A second degenerated pair on the common-gate drains puts its
+       Miller-multiplied gate-drain capacitance there in either setting, and
+       flatness reaches 1.1 to 1.6 dB at ss_hot in the 20 dB setting.
+     - Serious
+     - The gain is changed in the degeneration of the one pair, by a wide
+       switch across the middle units of RS.
+     - Later part: flat_lb, flat_hb now; flat20_lb, flat20_hb, step_lb and
+       step_hb with the 20 dB setting.
+   * - 22. With 660 samples the sequencer's step between the 14 dB and
+       20 dB gain steps carries 0.18 dB rms of noise, so five sigma exceeds
+       its +-0.5 dB window.
+     - Serious
+     - The gain steps accumulate 10,560 samples and the isolation steps
+       compare against the gain power rescaled by a shift.
+     - Later part: sequencer_bench with parts stuck at 14 dB and at 20 dB.
+   * - 23. The HD3 budget of -56 dBc for the pair and -55 dBc for the
+       common-gate stage sums to -49.5 dBc, because both stages compress
+       and their harmonics add in amplitude.
+     - Moderate
+     - -58 dBc for each stage, -52 dBc in sum.
+     - The hd3 stretch row and the per-stage figures of the hd3 bench.
+   * - 24. A bleed source on the pair's drain with 0.23 V of compliance has
+       a noise current of 11.4 pA/rtHz at 85 C, about 2 nV/rtHz at the
+       input, twice the 1 nV/rtHz first budgeted for all of them.
+     - Moderate
+     - The noise budget is 5.0 nV/rtHz at the worst corner with the added
+       current sources within 2 nV/rtHz, and the bleeds are degenerated
+       where the headroom allows.
+     - noise_lb, noise_hb, with each contributor and the worst group
+       printed.
+   * - 25. Switching the pair's tails for a gain change pulls the filtered
+       tail line 23 to 44% and recovers in at least 208 ns.
+     - Moderate
+     - The degeneration switch of finding 21 moves no tail or bias line.
+     - Later part: the gain_settle stretch row of the switch bench.
+   * - 26. step_lb and step_hb need both gain settings in one run, and no
+       bench toggled gain_hi.
+     - Moderate
+     - The ac bench runs both settings and prints the step, and the switch
+       bench toggles gain_hi once.
+     - Later part: the rows themselves.
+   * - 27. Revision A's clean-clone CI took 45 minutes on this machine, with
+       the sequencer bench's eight parts run one after another.
+     - Moderate
+     - The sequencer bench runs its parts on separate workers, .ci/run
+       prints the time of each configuration, and the crossed corners and
+       HD3 in the 20 dB setting are make targets whose results are
+       recorded.
+     - The configuration times that .ci/run prints. In the clean-clone run
+       of revision bb4d4a8 signoff/fanif.toml took 2297 s (1636 s for the
+       rows, 660 s for the faults), against 2639 s for revision A.
+
+9. Review of the revision B bias as landed
+==========================================
+
+The first part of revision B (the bias core on the load unit, buffered vcg
+and vbn lines, the headroom, psrr and crossed-corner benches, the sequencer's
+parts on separate workers) was read as netlists and run: a clean-clone CI
+run, the mirror bench at tt, and a loop-gain run with each bias loop broken
+at one gate inside the whole circuit at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28. The vcg buffer, the vbn buffer and the cascoded sink diode are
+       feedback loops whose stability no row held. Measured, they have 78
+       to 94 degrees of phase margin at their last unity-gain crossing.
+     - Moderate
+     - The loops bench breaks each loop at one gate in a copy of
+       fanif_bias, inside the whole circuit, and reads the phase margin at
+       the last falling 0 dB crossing.
+     - loops_pm (at least 60 degrees, every corner, each band), a row of
+       the project's own. In the clean-clone run of revision bb4d4a8 it
+       read 78.2 degrees at worst (vcg buffer, ff_hot).
+   * - 29. The list of open items called switch_settle missed at 325 ns
+       while the whole run of the landed bias read 125 to 165 ns.
+     - Moderate
+     - The list is brought up to date from the whole run at the end of
+       every change, and a met row leaves it.
+     - The printed list of open items, read against the whole run.
+
+The loops bench found no dip of the broken loops' gain below 0 dB at low
+frequency with these break points (the gain stays above 22 dB below 1 MHz at
+every corner), so the last-crossing rule is exercised by its measurement
+tests only. The crossed-corner table is in design note 25.

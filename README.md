@@ -96,42 +96,45 @@ The IP has the following ports.
 
 ## 3. Results
 
-The figures below come from one `make check` run of revision 8936720
-(2026-12-20, 8 cores): `signoff run signoff/fanif.toml` and `signoff
-run signoff/selector.toml`. In every bench of signoff/fanif.toml the selector
-is its extracted layout (device and wiring capacitance, no resistance) and
-the other leaves are their xschem schematics with junction areas; the top
-netlist keeps estimated loads for the pads and ESD only. signoff prints such
-a mixed netlist as "on the schematic", and names the leaves that stay
-schematic. Each row runs at the five locked corners (tt; ss at 3.0 V, -40 C
-and 85 C with high resistors and capacitors; ff at 5.0 V, 85 C and -40 C with
-low ones) unless its line says otherwise. Worst is over corners, bands and
-samples.
+The figures below come from one clean-clone run of .ci/run on revision
+bb4d4a8 (2026-12-20, 8 cores, empty HOME), which runs `make check`:
+`signoff run signoff/fanif.toml` and `signoff run signoff/selector.toml`. In
+every bench of signoff/fanif.toml the selector is its extracted layout
+(device and wiring capacitance, no resistance) and the other leaves are their
+xschem schematics with junction areas; the top netlist keeps estimated loads
+for the pads and ESD only. signoff prints such a mixed netlist as "on the
+schematic", and names the leaves that stay schematic. Each row runs at the
+five locked corners (tt; ss at 3.0 V, -40 C and 85 C with high resistors and
+capacitors; ff at 5.0 V, 85 C and -40 C with low ones) unless its line says
+otherwise. Worst is over corners, bands and samples.
 
 | Row | Limit | Worst, extracted selector | Where | Other corners |
 |---|---|---|---|---|
-| Gain at 50 MHz, either band | 12 to 16 dB | 13.15 dB | ff_hot | up to 14.39 dB (ss_cold), 14.01 dB at tt |
-| Gain at 50 MHz, 20 mismatch samples at ss_cold and ff_hot | 12 to 16 dB | 13.04 dB | ff_hot, sample 14 | up to 14.60 dB (ss_cold) |
-| Band switching, gain error from 14 dB, 3.0 and 5.0 V | 2 dB at most | 0.90 dB | ff_hot, 3.0 V | 0.13 dB at tt |
+| Gain at 50 MHz, either band | 12 to 16 dB | 13.18 dB | ff_hot | up to 14.60 dB (ss_cold), 14.04 dB at tt |
+| Gain at 50 MHz, 20 mismatch samples at ss_cold and ff_hot | 12 to 16 dB | 13.04 dB | ff_hot, sample 6 | up to 14.89 dB (ss_cold) |
+| Band switching, gain error from 14 dB, 3.0 and 5.0 V | 2 dB at most | 1.35 dB | ff_hot, 3.0 V | 0.12 dB at tt |
 | Flatness, 10 to 100 MHz | 1 dB at most | 0.43 dB | ss_hot | 0.34 dB at tt |
-| Off-channel rejection at 50 MHz | 40 dB at least | 59.25 dB | ss_hot, high band | 60.45 dB at tt |
-| Input-referred noise at 50 MHz | 6 nV/rtHz at most | 3.65 nV/rtHz | ff_hot | 3.26 nV/rtHz at tt |
-| Output swing at 1 dB compression, 3.0 V, ss_cold and ss_hot | 0.8 Vpp at least | 1.11 Vpp | ss_cold | |
-| Swing check, 20 mismatch samples, ss_cold | 0.8 Vpp at least | 0.848 Vpp | sample 6, high band | |
-| Test-mode gain against mission-mode gain | 1.5 dB at most | 0.251 dB | ss_cold | 0.037 dB (ss_hot) to 0.144 dB (tt) |
-| Test-mode band difference error | 0.3 dB at most | 1e-4 dB | ss_hot | |
-| Test-mode band difference error, 10 mismatch samples at tt | 0.3 dB at most | 0.036 dB | sample 1 | |
-| Deselected pair's gate-source voltage in test mode | 0.49 V at most | -0.37 V | ss_cold | |
-| Supply current, 5.0 V, 27 C | 15 mA at most | 8.56 mA | tt | |
-| Power-up settling, either supply first | 5 us at most | 1.26 us | ss_cold | 0.55 us at tt |
-| Tester isolation steps, 20 MHz, in the sequencer's order | 40 dB at least | 56.16 dB | ff_hot, low band | 61.28 dB at tt |
+| Off-channel rejection at 50 MHz | 40 dB at least | 59.27 dB | ss_hot, high band | 60.44 dB at tt |
+| Input-referred noise at 50 MHz | 6 nV/rtHz at most | 3.73 nV/rtHz | ff_hot | 3.37 nV/rtHz at tt |
+| Output swing at 1 dB compression, 3.0 V, ss_cold and ss_hot | 0.8 Vpp at least | 1.12 Vpp | ss_cold | 1.23 Vpp (ss_hot) |
+| Swing check, 20 mismatch samples, ss_cold | 0.8 Vpp at least | 0.855 Vpp | sample 6, high band | |
+| Test-mode gain against mission-mode gain | 1.5 dB at most | 0.295 dB | ss_cold | 0.063 dB (ss_hot) to 0.183 dB (tt) |
+| Test-mode band difference error | 0.3 dB at most | 2e-4 dB | ss_hot | |
+| Test-mode band difference error, 10 mismatch samples at tt | 0.3 dB at most | 0.035 dB | sample 1 | |
+| Deselected pair's gate-source voltage in test mode | 0.49 V at most | -0.36 V | ss_cold | |
+| Supply current, 5.0 V, 27 C | 15 mA at most | 8.93 mA | tt | |
+| Power-up settling, either supply first | 5 us at most | 0.43 us | ss_hot | 0.2 us at tt |
+| Tester isolation steps, 20 MHz, in the sequencer's order | 40 dB at least | 64.96 dB | ss_hot, high band | 66.51 dB at tt |
 | Sink mirror ratio | 9.7 to 10.3 | 10.15 | ff_cold | 10.04 (ss_hot) |
-| Output DC level above vss, 20 mismatch samples, both bands | 0.9 V at least | 0.985 V | ss_hot, sample 13 | |
-| Output DC level below vdd, 20 mismatch samples, both bands | 0.9 V at least | 1.62 V | ss_cold, sample 19 | |
-| HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.1 dBc, missed | ff_hot, low band | |
-| Band switch-over to 0.1 dB (stretch) | 200 ns at most | 325 ns, missed | ss_cold | 220 ns (ff_hot) |
-| Model against the transistors, 50 MHz gain, worse band | 0.3 dB at most | 0.050 dB | ss_hot | 0.0006 dB at tt |
-| Model gain fitted at 50 MHz, either band | 12 to 16 dB | 13.16 dB | ff_hot | up to 14.40 dB (ss_cold) |
+| Bias core, mirror and buffer devices, Vds less Vdsat | 0.15 V at least | 0.167 V | ss_hot | 0.186 V at tt |
+| Signal-path devices, Vds less Vdsat | 0.1 V at least | 0.195 V | ss_cold | 0.32 V at tt |
+| Bias loops' phase margin at the last 0 dB crossing | 60 deg at least | 78.2 deg | ff_hot, vcg buffer | 79.8 deg at tt |
+| Output DC level above vss, 20 mismatch samples, both bands | 0.9 V at least | 0.971 V | ss_hot, sample 16 | |
+| Output DC level below vdd, 20 mismatch samples, both bands | 0.9 V at least | 1.83 V | ff_cold, sample 6 | |
+| HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.75 dBc, missed | ss_cold, high band | -41.09 dBc (ff_hot), -36.15 dBc at tt |
+| Band switch-over to 0.1 dB (stretch) | 200 ns at most | 165 ns | ss_hot | 125 ns (ff_hot), 130 ns at tt |
+| Model against the transistors, 50 MHz gain, worse band | 0.3 dB at most | 0.051 dB | ss_hot | 0.0006 dB at tt |
+| Model gain fitted at 50 MHz, either band | 12 to 16 dB | 13.19 dB | ff_hot | up to 14.61 dB (ss_cold) |
 | Sequencer bench around the model, wrong verdicts | 0 | 0 | tt | 8 parts |
 | Sequencer outputs unknown after reset, Icarus | 0 | 0 | | |
 | Sequencer setup slack, routed, 5% derate | 0 ns at least | 3.778 ns | ss, -40 C, 1.60 V | |
@@ -141,15 +144,47 @@ samples.
 Every row is met, and both configurations end SIGNOFF PASS. The four
 planted faults (both_bands, the degeneration fault twice, once for gain_lb
 and once for the model's fitted gain, and the swapped band of the
-sequencer) each made their row fail, as they must. The two missed stretch
-rows and the misses at crossed corners (below) gate nothing and are listed
-in signoff/pending, which .ci/run prints. The sign-off took 942 s for
-signoff/fanif.toml and 10 s for signoff/selector.toml in that run. The
-model rows compare the Verilog-A model with the same circuit (extracted
-selector, schematic leaves) at each corner. The sequencer rows judge its RTL
-in Icarus, its routed layout with OpenRCX parasitics, and its ngspice bench
-around the model fitted at tt. doc/datasheet.rst gives every figure of that run by
-corner, the model's parameters and the tester's procedure.
+sequencer) each made their row fail, as they must. The bias margin, headroom
+and phase-margin rows are the project's own, as are the isolation, mirror,
+output DC, off-pair, mismatch-gain and fitted-gain rows. The missed HD3
+stretch row and the misses at crossed corners (below) gate nothing and are
+listed in signoff/pending, which .ci/run prints. The sign-off took 2297 s for
+signoff/fanif.toml (1636 s for the rows and 660 s for the faults) and 20 s
+for signoff/selector.toml, and the whole .ci/run 39 minutes. The model rows
+compare the Verilog-A model with the same circuit (extracted selector,
+schematic leaves) at each corner. The sequencer rows judge its RTL in
+Icarus, its routed layout with OpenRCX parasitics, and its ngspice bench
+around the model fitted at tt. doc/datasheet.rst gives the figures of
+revision 8936720's run by corner, the model's parameters and the tester's
+procedure, and has not been renewed for this run.
+
+The third harmonic of each stage in the same run (low band, 5.0 V, dBc) is
+given below. The degenerated pair sets the figure, and design note 26
+records three attempts on it with the analysis that bounds them.
+
+| Corner | Common-gate drains, differential | Pair's drain | out |
+|---|---|---|---|
+| tt | -54.07 | -36.20 | -36.15 |
+| ss_cold | -47.74 | -33.79 | -33.76 |
+| ss_hot | -53.99 | -36.24 | -36.18 |
+| ff_hot | -63.74 | -41.20 | -41.09 |
+| ff_cold | -53.14 | -35.59 | -35.55 |
+
+The supply rejection is printed by the psrr bench and judged by no row. The
+gain from 1 V of AC on vdd to out, low band, in the same run, is given
+below. The output is one drain of the degenerated pair, whose loads return
+to vdd, so supply ripple reaches out almost unattenuated, about 15 dB below
+the signal gain. 10 mVpp of ripple at 10 MHz gives about 9 mVpp at out. A
+regulated rail for the pair's loads is left for a later revision. The high
+band reads within 0.002 dB of these figures.
+
+| Corner | 1 MHz (dB) | 10 MHz (dB) | 50 MHz (dB) |
+|---|---|---|---|
+| tt | -0.75 | -0.85 | -0.80 |
+| ss_cold | -0.94 | -0.99 | -0.89 |
+| ss_hot | -1.34 | -1.30 | -1.18 |
+| ff_hot | -0.78 | -0.91 | -0.86 |
+| ff_cold | -0.68 | -0.88 | -0.82 |
 
 The untrimmed output DC level over 20 mismatch samples, from the same run
 (outdc bench, extracted selector, both bands; the spread of one band is
@@ -157,11 +192,11 @@ within 5 mV of the other's):
 
 | Corner | Output DC level (V) | Below vdd (V) |
 |---|---|---|
-| tt, 5.0 V | 2.99 to 3.08 | 1.92 to 2.01 |
-| ss_cold, 3.0 V | 1.31 to 1.38 | 1.62 to 1.69 |
-| ss_hot, 3.0 V | 0.985 to 1.071 | 1.93 to 2.01 |
-| ff_hot, 5.0 V | 2.63 to 2.74 | 2.26 to 2.37 |
-| ff_cold, 5.0 V | 3.17 to 3.25 | 1.75 to 1.83 |
+| tt, 5.0 V | 2.97 to 3.01 | 1.99 to 2.04 |
+| ss_cold, 3.0 V | 1.12 to 1.17 | 1.83 to 1.88 |
+| ss_hot, 3.0 V | 0.971 to 1.012 | 1.99 to 2.03 |
+| ff_hot, 5.0 V | 2.85 to 2.91 | 2.09 to 2.15 |
+| ff_cold, 5.0 V | 3.12 to 3.17 | 1.83 to 1.88 |
 
 The rows hold it 0.9 V inside either rail, which assumes an ADC that takes
 0.5 V to vdd - 0.5 V plus half of the 0.8 Vpp swing on either side.
@@ -175,24 +210,29 @@ signoff runs only on cells marked for them. The selector bench holds vcg and
 vsrc at their tt levels and feeds vbn from a diode at a fixed current, so its
 gain does not track the corners as the constant-gm core makes it do in the
 whole circuit. Its bias is set to the present sink diode (one sink finger
-at 95 uA). In the `make check` run above it read a rejection at 50 MHz at
-the common-gate drains of 59.37 dB at worst (ss_hot) against 50 dB. The
-same bench on
-the selector's schematic netlist, run once when the layout landed, read
+at 95 uA). In the run above it read a rejection at 50 MHz at the common-gate
+drains of 59.37 dB at worst (ss_hot) against 50 dB. The same bench on the
+selector's schematic netlist, run once when the layout landed, read
 134.9 dB at tt, because every leakage path through the off pair is common to
 both legs on the schematic. On the extracted selector each common-gate
 device's own drain-to-source strip capacitance sets the figure (about 27 fF
 from each input to its own drain against 4.4 fF to the other drain).
 
-Each block's shortest bench was also run once outside CI, without mismatch
-and with the selector extracted, at twelve corners that cross the locked
-ones, and the testmode bench at six more where the resistor and capacitor
-corners move apart (design notes, section 18). Every row held except at
-3.0 V, 85 C with low resistors: there test mode reads 1.79 dB with ss
-devices and low capacitors and 3.06 dB with high capacitors, against 1.5 dB,
-and the output DC level 0.856 V (ss) and 0.883 V (ff), against 0.9 V. With
-low resistors and high capacitors at -40 C the test-mode error reads
-1.39 dB, within the row. These misses are listed in signoff/pending.
+The short benches (ac, testmode, switch, powerup, mirror, outdc, noise, hd3
+and headroom) were also run outside CI, without mismatch and with the
+selector extracted, at eighteen corners that cross the locked ones, by `make
+crossed` on revision c2bb900, the circuit of this run (design notes, sections
+25 and 27). Every row held there except these. At 3.0 V, 85 C with ss
+devices, low resistors and high capacitors the test-mode error reads
+2.24 dB against 1.5 dB. At 3.0 V, 85 C with ss devices and low resistors the
+tails keep 0.032 V above their saturation voltage against 0.1 V, and the
+switch-over (a stretch row) takes 245 ns. At the hot, low-resistor corners
+at 3.0 V the vcg replica cascode M24 leaves saturation (-0.34 V with ss
+devices, -0.24 V with ff), and at 3.0 V, -40 C with ss devices and low
+resistors the vbn buffer tail M47 keeps 0.11 V, against the 0.15 V that
+bias_margin holds at the locked corners. The HD3 stretch row is missed at
+every crossed corner as at the locked ones. The output DC level is 1.005 V
+or more at every crossed corner. These misses are listed in signoff/pending.
 
 ## 4. Building and testing
 
@@ -213,6 +253,7 @@ datasheet's plots need matplotlib.
 | `make layout-png` | Redraws doc/fanif_selector_layout.png from that GDS |
 | `make plots` | Runs the ac and noise benches at the five corners and the switch and model benches at tt, then redraws the datasheet's plots in doc/ |
 | `make check` | The test command: pytest on the measurement scripts, `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make crossed` | Runs the short benches at eighteen corners that cross the locked ones, outside CI, and writes their table into the design notes (BENCHES, CORNERS and JOBS narrow it) |
 
 .ci/run installs what it uses, then runs `make check` from a clean netlist
 build.
