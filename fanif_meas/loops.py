@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # loops.py : phase margins of the bias loops
 # ----------------------------------------------------------------------------
-import os
 import re
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import numpy as np
 
 from .fit import worst
 from .model import check_leaves, corner, prepare, simulate, top_subckt
-from .waves import MeasurementError, read_table, read_values
+from .waves import MeasurementError, read_table, read_values, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATES = ROOT / "benches" / "loops"
@@ -165,9 +164,9 @@ def run(folder, where):
 def main():
     try:
         where = corner()
-        folder = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
-        if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
-            raise MeasurementError("SIGNOFF_DIR does not name a run folder")
+        folder = run_folder("loops").resolve()
+        if not folder.is_dir():
+            raise MeasurementError(f"{folder}: no run folder")
         print("\n".join(figures(run(folder, where))))
         return 0
     except (MeasurementError, OSError) as error:
