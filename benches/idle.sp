@@ -19,6 +19,8 @@ vten   ten_s   0  0
 rten   ten_s   test_en  50
 vtin   tin_s   0  0
 rtin   tin_s   test_in  50
+vgh    gh_s    0  0
+rgh    gh_s    gain_hi  50
 
 * ----------------------------------------------------------------------------
 * IF inputs terminated, 100 ohm legs through 0.5 nF
@@ -32,7 +34,7 @@ rhbn  0 chbn 100
 chbp  chbp inhb_p 0.5n
 chbn  chbn inhb_n 0.5n
 
-xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in ibias out fanif
+xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in gain_hi ibias out fanif
 rload out 0 1k
 cload out 0 3p
 

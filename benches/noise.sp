@@ -16,6 +16,8 @@ vten   ten_s   0  0
 rten   ten_s   test_en  50 noisy=0
 vtin   tin_s   0  0
 rtin   tin_s   test_in  50 noisy=0
+vgh    gh_s    0  0
+rgh    gh_s    gain_hi  50 noisy=0
 
 * ----------------------------------------------------------------------------
 * IF sources: one source a band, its mirror on the other leg
@@ -33,7 +35,7 @@ rhbn  shbn chbn 100 noisy=0
 chbp  chbp inhb_p 0.5n
 chbn  chbn inhb_n 0.5n
 
-xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in ibias out fanif
+xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in gain_hi ibias out fanif
 rload out 0 1k noisy=0
 cload out 0 3p
 

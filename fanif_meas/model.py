@@ -23,7 +23,7 @@ TOP = ROOT / "netlist" / "fanif.spice"
 DECKS = ("ac", "noise", "compression", "steps", "switch")
 LEAVES = ("fanif_selector", "fanif_amp", "fanif_bias", "fanif_ctrl", "fanif_levelshift", "fanif_injector")
 BANDS = ("lb", "hb")
-PORTS = "vdd vddl vss inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in ibias out"
+PORTS = "vdd vddl vss inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in gain_hi ibias out"
 MODEL = "fanif_fit"
 
 TEST_TONE = 20e6

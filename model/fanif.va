@@ -4,9 +4,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, ibias, out);
-    inout vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, ibias, out;
-    electrical vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, ibias, out;
+module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, gain_hi, ibias, out);
+    inout vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, gain_hi, ibias, out;
+    electrical vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, gain_hi, ibias, out;
 
     // band and latch states, band inputs, high-pass lows, two poles
     electrical band, latch;
@@ -57,6 +57,7 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
         I(sel_lb, vss)  <+ V(sel_lb, vss) / pin_res;
         I(test_en, vss) <+ V(test_en, vss) / pin_res;
         I(test_in, vss) <+ V(test_in, vss) / pin_res;
+        I(gain_hi, vss) <+ V(gain_hi, vss) / pin_res;
         I(ibias, vss)   <+ V(ibias, vss) / bias_res;
 
         // --------------------------------------------------------------------

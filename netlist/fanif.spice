@@ -8,7 +8,7 @@
 .include ../build/netlist/fanif_amp.spice
 .include ../build/netlist/fanif_bias.spice
 
-.subckt fanif vdd vddl vss inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in ibias out
+.subckt fanif vdd vddl vss inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in gain_hi ibias out
 
 * ----------------------------------------------------------------------------
 * Control on vddl and level shifters
@@ -17,13 +17,14 @@ xctrl  vddl vss sel_lb test_en sel en_lb en_hb  fanif_ctrl
 xlssel vdd vddl vss sel lb lbb                  fanif_levelshift
 xlslb  vdd vddl vss en_lb enl enl_b             fanif_levelshift
 xlshb  vdd vddl vss en_hb enh enh_b             fanif_levelshift
+xlsg   vdd vddl vss gain_hi gh gh_b            fanif_levelshift
 
 * ----------------------------------------------------------------------------
 * Signal path
 * ----------------------------------------------------------------------------
 xsel  vdd vss inlb_p inlb_n inhb_p inhb_n outp outn vcg vbn vsrc lb lbb  fanif_selector
 xinj  vdd vss test_in inlb_n inhb_n enl enh                          fanif_injector
-xamp  vdd vss outp outn out vtail vfol                               fanif_amp
+xamp  vdd vss outp outn out vtail vfol gh                            fanif_amp
 xbias vdd vss ibias vbn vcg vsrc vtail vfol                          fanif_bias
 
 * ----------------------------------------------------------------------------
@@ -43,4 +44,6 @@ cw_vfol    vfol    vss  20f
 cw_enl     enl     vss  20f
 cw_enh     enh     vss  20f
 cw_test_in test_in vss  0.15p
+cw_gain_hi gain_hi vss  0.15p
+cw_gh      gh      vss  20f
 .ends fanif

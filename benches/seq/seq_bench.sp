@@ -21,7 +21,7 @@ rhbn   hbn     0  100
 chbp   hbp     inhb_p  0.5n
 chbn   hbn     inhb_n  0.5n
 
-ndut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in ibias out @MODEL@
+ndut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in gain_hi ibias out @MODEL@
 rload out 0 1k
 cload out 0 3p
 
@@ -47,6 +47,8 @@ vstart  start_a 0  pwl(0 0 200n 0 200.02n 1 250n 1 250.02n 0)
 * the sample rate.
 btone  tin_s   0  v = 0.25*sin(2*pi*20e6*time)*v(stim)
 rtin   tin_s   test_in  50
+vgh    gh_s    0  0
+rgh    gh_s    gain_hi  50
 
 * ----------------------------------------------------------------------------
 * Bench ADC, 0.5 V to 4.5 V in 1024 codes
