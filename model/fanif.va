@@ -18,6 +18,8 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
     // Gains are midband, from the open-circuit differential source to out.
     parameter real gain_lb      = 5.0      from (0:inf);
     parameter real gain_hb      = 5.0      from (0:inf);
+    parameter real gain20_lb    = 10.0     from (0:inf);
+    parameter real gain20_hb    = 10.0     from (0:inf);
     parameter real fhp_lb       = 2.0e6    from (0:inf);
     parameter real fhp_hb       = 2.0e6    from (0:inf);
     parameter real fp1_lb       = 400e6    from (0:inf);
@@ -41,7 +43,7 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
     parameter real pin_res      = 1.0e6    from (0:inf);
     parameter real bias_res     = 50e3     from (0:inf);
 
-    real threshold, select, enable, lb, hb, enable_lb, enable_hb, test, signal;
+    real threshold, select, enable, high, gain_sel_lb, gain_sel_hb, lb, hb, enable_lb, enable_hb, test, signal;
 
     analog begin
         // --------------------------------------------------------------------
@@ -66,6 +68,11 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
         threshold = V(vddl, vss) / 2;
         select = 0.5 * (1 + tanh((V(sel_lb, vss) - threshold) / logic_width));
         enable = 0.5 * (1 + tanh((V(test_en, vss) - threshold) / logic_width));
+        high = 0.5 * (1 + tanh((V(gain_hi, vss) - threshold) / logic_width));
+
+        // Gain setting
+        gain_sel_lb = gain_lb + (gain20_lb - gain_lb) * high;
+        gain_sel_hb = gain_hb + (gain20_hb - gain_hb) * high;
 
         // Band state, first order behind the tanh of sel_lb. It is kept linear
         // in its own error, because a tanh rate limit on that error loses its
@@ -94,12 +101,12 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
         // band passes its input by rej and its injector by iso_*, both
         // referred to its own gain.
         test = V(test_in, vss);
-        I(drive_lb) <+ V(drive_lb) - gain_lb * ((lb + hb * rej) * V(inlb_p, inlb_n)
+        I(drive_lb) <+ V(drive_lb) - gain_sel_lb * ((lb + hb * rej) * V(inlb_p, inlb_n)
                                    - (lb + hb * iso_lb) * enable_lb * kinj_lb * test);
-        I(drive_hb) <+ V(drive_hb) - gain_hb * ((hb + lb * rej) * V(inhb_p, inhb_n)
+        I(drive_hb) <+ V(drive_hb) - gain_sel_hb * ((hb + lb * rej) * V(inhb_p, inhb_n)
                                    - (hb + lb * iso_hb) * enable_hb * kinj_hb * test);
-        I(drive_lb) <+ white_noise(pow(gain_lb * vn * lb, 2), "input_lb");
-        I(drive_hb) <+ white_noise(pow(gain_hb * vn * hb, 2), "input_hb");
+        I(drive_lb) <+ white_noise(pow(gain_sel_lb * vn * lb, 2), "input_lb");
+        I(drive_hb) <+ white_noise(pow(gain_sel_hb * vn * hb, 2), "input_hb");
 
         // --------------------------------------------------------------------
         // High-pass corner and two poles
