@@ -2,7 +2,7 @@
 
 fanif is the IF selector and ADC driver of a wideband FMCW radar receiver on
 SKY130. It takes the low-band or the high-band mixer output (10 to 100 MHz),
-amplifies it by 14 dB with a flat response, and drives one single-ended ADC
+amplifies it by 14 dB or 20 dB with a flat response, and drives one single-ended ADC
 input loaded with 1 kohm in parallel with 3 pF. An RC test injector lets the
 production tester prove both paths without an RF source. The IP runs from
 3.0 to 5.0 V over -40 to 85 C, with a 1.8 V +-10% logic supply.
@@ -16,6 +16,14 @@ line go to vss, and its source nodes are held at their operating level, so no
 switch sits in series with the signal. A source-degenerated pair in isolated
 p-wells converts the shared drains to one output, and a follower in an
 isolated p-well drives the ADC.
+
+The gain is set in the degeneration of that pair. RS is made of equal
+res_high_po units, and in the 20 dB setting a wide 5 V NMOS switch shunts its
+middle units. Both of the switch's terminals sit at the pair's source common
+mode and carry only the differential signal current, so the switch adds no
+capacitance to the common-gate drains, and the tails and bias lines do not
+move on a gain change. gain_hi reaches the switch through its own level
+shifter.
 
 The sinks and tails are biased from a constant-gm core whose resistor is
 made of the loads' res_high_po unit, so 1/gm of both pairs follows the
@@ -91,6 +99,7 @@ The IP has the following ports.
 | sel_lb | input | vddl logic | High selects the low band |
 | test_en | input | vddl logic | High connects the injector of the band that sel_lb held when test_en rose |
 | test_in | input | 0 V DC, 0.3 V peak at most | Tester stimulus |
+| gain_hi | input | vddl logic | High selects 20 dB, low 14 dB |
 | ibias | input | 20 uA into the pin | Bench bias current |
 | out | output | DC level follows vdd, untrimmed | Single-ended output to the ADC |
 
