@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 PNG      := doc/fanif_selector_layout.png
 
-.PHONY: all netlists layout layout-png plots check test signoff pending crossed clean clean-netlists
+.PHONY: all netlists layout layout-png plots datasheet check test signoff pending crossed clean clean-netlists
 
 all: netlists
 	signoff sim signoff/fanif.toml switch --corner tt
@@ -65,6 +65,14 @@ plots: netlists layout layout-png
 	signoff sim signoff/fanif.toml switch --corner tt --samples 0 --out $(PLOTS)/switch
 	signoff sim signoff/fanif.toml model --corner tt --out $(PLOTS)/model
 	$(PYTHON) scripts/plots.py $(PLOTS) doc
+
+# The datasheet's characteristics tables, from the values of a finished
+# sign-off run. RUN names that run in the datasheet's words.
+RUN_DIR ?= build/signoff/fanif
+RUN     ?= the sign-off run in $(RUN_DIR)
+
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py $(RUN_DIR)/spec/values.csv doc/datasheet_tables.rst --run "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# test_datasheet_tables.py : datasheet tables from a run's values
+# ----------------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "datasheet_tables.py"
+spec = importlib.util.spec_from_file_location("datasheet_tables", SCRIPT)
+tables = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tables)
+
+ROWS = {"gain_lb": {"min": 12.0, "max": 16.0, "unit": "dB"},
+        "gain_hb": {"min": 12.0, "max": 16.0, "unit": "dB"},
+        "hd3": {"max": -50.0, "unit": "dBc", "stretch": True}}
+
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def body(lines):
+    return [line.split() for line in lines[3:-1]]
+
+
+def test_min_typ_max_over_rows_and_corners(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "CHARACTERISTICS", [("Gain", "50 MHz", ["gain_lb", "gain_hb"])])
+    found = tables.values(values_file(tmp_path, [
+        "gain_lb,tt,14.01,dB,schematic", "gain_lb,ss_cold,14.60,dB,schematic",
+        "gain_hb,tt,14.02,dB,schematic", "gain_hb,ff_hot,13.18,dB,schematic"]))
+    assert body(tables.characteristics(found, ROWS)) == [
+        ["Gain", "50", "MHz", "13.18", "14.01", "14.60", "dB", "12", "to", "16"]]
+
+
+def test_extremes_in_either_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "CHARACTERISTICS", [("Gain", "", ["gain_lb"])])
+    forward = tables.values(values_file(tmp_path, ["gain_lb,tt,13.0,dB,s", "gain_lb,ff_hot,15.0,dB,s"]))
+    backward = tables.values(values_file(tmp_path, ["gain_lb,ff_hot,15.0,dB,s", "gain_lb,tt,13.0,dB,s"]))
+    assert body(tables.characteristics(forward, ROWS)) == body(tables.characteristics(backward, ROWS))
+    assert body(tables.characteristics(forward, ROWS))[0][1:4] == ["13.00", "13.00", "15.00"]
+
+
+def test_by_corner_gives_a_range_where_a_corner_has_two_values(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "BY_CORNER", ["hd3"])
+    found = tables.values(values_file(tmp_path, [
+        "hd3,tt lb=1 vdd=5.0,-36.15,dBc,s", "hd3,tt lb=0 vdd=5.0,-36.10,dBc,s",
+        "hd3,ss_cold lb=1 vdd=5.0,-33.76,dBc,s"]))
+    line = tables.by_corner(found, ROWS)[3]
+    assert "-36.15 to -36.10" in line and "-33.76" in line and "-50 at most (stretch)" in line
+
+
+def test_limit_text():
+    assert tables.limit_text({"min": 5.7, "max": 6.3}) == "5.7 to 6.3"
+    assert tables.limit_text({"min": 40.0}) == "40 at least"
+    assert tables.limit_text({"max": 200.0, "stretch": True}) == "200 at most (stretch)"
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        tables.values(tmp_path / "none.csv")
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        tables.values(values_file(tmp_path, ["gain_lb,tt,fourteen,dB,s"]))
+
+
+def test_wrong_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,corner\ngain_lb,tt\n")
+    with pytest.raises(SystemExit):
+        tables.values(path)
+
+
+def test_row_missing_from_the_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "CHARACTERISTICS", [("Gain", "", ["gain_lb", "gain_hb"])])
+    found = tables.values(values_file(tmp_path, ["gain_lb,tt,14.0,dB,s"]))
+    with pytest.raises(SystemExit):
+        tables.characteristics(found, ROWS)
+
+
+def test_configuration_limits_include_the_locked_rows():
+    rows = tables.limits()
+    assert rows["gain_lb"]["min"] == 12.0 and rows["gain_lb"]["max"] == 16.0
