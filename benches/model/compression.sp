@@ -49,11 +49,11 @@ cload out 0 3p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 3.6u 0 0.5n
+tran 1n 3.6u 0 1n
 wrdata compression_lb v(out) v(slbp) v(slbn)
 alterparam lb = 0
 reset
-tran 0.5n 3.6u 0 0.5n
+tran 1n 3.6u 0 1n
 wrdata compression_hb v(out) v(shbp) v(shbn)
 .endc
 .end

@@ -43,7 +43,7 @@ cload out 0 3p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.25n 4.05u 0 0.25n
+tran 0.5n 4.05u 0 0.5n
 wrdata steps v(out) v(test_in) v(sel_lb) v(test_en)
 .endc
 .end
