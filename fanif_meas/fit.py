@@ -48,40 +48,49 @@ def decibels_at(frequency, value, at):
     return float(np.interp(np.log(at), np.log(frequency), 20 * np.log10(magnitude)))
 
 
-def fit_response(frequency, value):
+def fit_response(frequency, value, fhp=None):
     """gain, fhp, fp1, fp2 and rms_db of a least-squares fit in dB to a measured response.
 
     The gain is fitted with the corners over the whole sweep, so the model's
     50 MHz gain differs from the transistors' by what the two-pole shape
-    cannot follow.
+    cannot follow. A given fhp is held, and only the gain and poles are fitted.
     """
     frequency, magnitude = check_sweep(frequency, value)
     if frequency[0] > FLAT_BAND[0] or frequency[-1] < FLAT_BAND[1]:
         raise MeasurementError(f"the sweep ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz) does not cover "
                                f"{FLAT_BAND[0]:.3g} to {FLAT_BAND[1]:.3g} Hz")
+    if fhp is not None and not (math.isfinite(fhp) and fhp > 0):
+        raise MeasurementError(f"the held high-pass corner ({fhp}) is not a positive number")
     target = 20 * np.log10(magnitude)
 
     # starting corners from the -3 dB points around the peak
     top = np.argmax(target)
     below = np.flatnonzero(target[:top] < target[top] - 3)
     above = np.flatnonzero(target[top:] < target[top] - 3)
-    fhp = frequency[below[-1]] if below.size else frequency[0] / 2
+    start_fhp = frequency[below[-1]] if below.size else frequency[0] / 2
     fp1 = frequency[top + above[0]] if above.size else frequency[-1] * 2
-    start = np.log([10 ** (target[top] / 20), fhp, fp1, 3 * fp1])
+    start = np.log([10 ** (target[top] / 20), start_fhp, fp1, 3 * fp1])
+    lower, upper = np.log([1e-6, 1e2, 1e5, 1e5]), np.log([1e6, 1e9, 1e12, 1e12])
+    free = [0, 1, 2, 3] if fhp is None else [0, 2, 3]
+
+    def corners(logs):
+        values = np.full(4, fhp if fhp is not None else 1.0)
+        values[free] = np.exp(logs)
+        return values
 
     def residual(logs):
-        return 20 * np.log10(np.abs(response(frequency, *np.exp(logs)))) - target
+        return 20 * np.log10(np.abs(response(frequency, *corners(logs)))) - target
 
-    lower, upper = np.log([1e-6, 1e2, 1e5, 1e5]), np.log([1e6, 1e9, 1e12, 1e12])
-    result = least_squares(residual, np.clip(start, lower + 1e-9, upper - 1e-9), bounds=(lower, upper), x_scale=1.0)
+    result = least_squares(residual, np.clip(start[free], lower[free] + 1e-9, upper[free] - 1e-9),
+                           bounds=(lower[free], upper[free]), x_scale=1.0)
     if not result.success:
         raise MeasurementError(f"response fit did not converge ({result.message})")
-    gain, fhp, fp1, fp2 = np.exp(result.x)
+    gain, fitted_fhp, fp1, fp2 = corners(result.x)
     fp1, fp2 = sorted((fp1, fp2))
     rms = float(np.sqrt(np.mean(residual(result.x) ** 2)))
     if rms > MAX_RMS_DB:
         raise MeasurementError(f"response fit leaves {rms:.3f} dB rms, more than {MAX_RMS_DB} dB")
-    return {"gain": float(gain), "fhp": float(fhp), "fp1": float(fp1), "fp2": float(fp2), "rms_db": rms}
+    return {"gain": float(gain), "fhp": float(fitted_fhp), "fp1": float(fp1), "fp2": float(fp2), "rms_db": rms}
 
 
 def deviation(frequency, value, at=GAIN_AT, band=FLAT_BAND):

@@ -8,9 +8,9 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
     inout vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, gain_hi, ibias, out;
     electrical vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, test_in, gain_hi, ibias, out;
 
-    // band and latch states, band inputs, high-pass lows, two poles
+    // band and latch states, unit noise, band inputs, high-pass lows, two poles
     electrical band, latch;
-    electrical drive_lb, drive_hb, low_lb, low_hb, pole1_lb, pole1_hb, pole2_lb, pole2_hb;
+    electrical noise_lb, noise_hb, drive_lb, drive_hb, low_lb, low_hb, pole1_lb, pole1_hb, pole2_lb, pole2_hb;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -26,12 +26,19 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
     parameter real fp2_lb       = 1.5e9    from (0:inf);
     parameter real fp1_hb       = 400e6    from (0:inf);
     parameter real fp2_hb       = 1.5e9    from (0:inf);
+    parameter real fp1_20_lb    = 250e6    from (0:inf);
+    parameter real fp2_20_lb    = 700e6    from (0:inf);
+    parameter real fp1_20_hb    = 250e6    from (0:inf);
+    parameter real fp2_20_hb    = 700e6    from (0:inf);
     parameter real vlim         = 1.0      from (0:inf);
     parameter real vn           = 3.3e-9   from [0:inf);
+    parameter real vn20         = 3.0e-9   from [0:inf);
     parameter real vout_dc      = 3.0;
     parameter real rej          = 1.0e-3   from [0:inf);
     parameter real kinj_lb      = 0.0102   from [0:inf);
     parameter real kinj_hb      = 0.0102   from [0:inf);
+    parameter real kinj20_lb    = 0.0102   from [0:inf);
+    parameter real kinj20_hb    = 0.0102   from [0:inf);
     parameter real iso_lb       = 1.1e-3   from [0:inf);
     parameter real iso_hb       = 1.1e-3   from [0:inf);
     parameter real leak_inj     = 1.0e-5;
@@ -43,7 +50,9 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
     parameter real pin_res      = 1.0e6    from (0:inf);
     parameter real bias_res     = 50e3     from (0:inf);
 
-    real threshold, select, enable, high, gain_sel_lb, gain_sel_hb, lb, hb, enable_lb, enable_hb, test, signal;
+    real threshold, select, enable, high, lb, hb, enable_lb, enable_hb, test, signal;
+    real gain_sel_lb, gain_sel_hb, kinj_sel_lb, kinj_sel_hb, vn_sel;
+    real scale1_lb, scale2_lb, scale1_hb, scale2_hb;
 
     analog begin
         // --------------------------------------------------------------------
@@ -73,6 +82,15 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
         // Gain setting
         gain_sel_lb = gain_lb + (gain20_lb - gain_lb) * high;
         gain_sel_hb = gain_hb + (gain20_hb - gain_hb) * high;
+        kinj_sel_lb = kinj_lb + (kinj20_lb - kinj_lb) * high;
+        kinj_sel_hb = kinj_hb + (kinj20_hb - kinj_hb) * high;
+        vn_sel = vn + (vn20 - vn) * high;
+
+        // Pole frequencies over their 14 dB values
+        scale1_lb = 1 + (fp1_20_lb / fp1_lb - 1) * high;
+        scale2_lb = 1 + (fp2_20_lb / fp2_lb - 1) * high;
+        scale1_hb = 1 + (fp1_20_hb / fp1_hb - 1) * high;
+        scale2_hb = 1 + (fp2_20_hb / fp2_hb - 1) * high;
 
         // Band state, first order behind the tanh of sel_lb. It is kept linear
         // in its own error, because a tanh rate limit on that error loses its
@@ -100,23 +118,31 @@ module fanif(vdd, vddl, vss, inlb_p, inlb_n, inhb_p, inhb_n, sel_lb, test_en, te
         // equivalent differential source with a negative sign. A deselected
         // band passes its input by rej and its injector by iso_*, both
         // referred to its own gain.
+        //
+        // Each band's noise is a unit white source on its own node, scaled
+        // in the band input. With the noise power written as a function of
+        // the controls, OpenVAF lost the low band's noise source and the high
+        // band's first pole once gain_hi was added.
         test = V(test_in, vss);
-        I(drive_lb) <+ V(drive_lb) - gain_sel_lb * ((lb + hb * rej) * V(inlb_p, inlb_n)
-                                   - (lb + hb * iso_lb) * enable_lb * kinj_lb * test);
-        I(drive_hb) <+ V(drive_hb) - gain_sel_hb * ((hb + lb * rej) * V(inhb_p, inhb_n)
-                                   - (hb + lb * iso_hb) * enable_hb * kinj_hb * test);
-        I(drive_lb) <+ white_noise(pow(gain_sel_lb * vn * lb, 2), "input_lb");
-        I(drive_hb) <+ white_noise(pow(gain_sel_hb * vn * hb, 2), "input_hb");
+        I(noise_lb) <+ V(noise_lb) + white_noise(1.0, "input_lb");
+        I(noise_hb) <+ V(noise_hb) + white_noise(1.0, "input_hb");
+        I(drive_lb) <+ V(drive_lb) - gain_sel_lb * ((lb + hb * rej) * V(inlb_p, inlb_n) + lb * vn_sel * V(noise_lb)
+                                   - (lb + hb * iso_lb) * enable_lb * kinj_sel_lb * test);
+        I(drive_hb) <+ V(drive_hb) - gain_sel_hb * ((hb + lb * rej) * V(inhb_p, inhb_n) + hb * vn_sel * V(noise_hb)
+                                   - (hb + lb * iso_hb) * enable_hb * kinj_sel_hb * test);
 
         // --------------------------------------------------------------------
         // High-pass corner and two poles
         // --------------------------------------------------------------------
+        // Each pole keeps its 14 dB charge term and scales its conductance
+        // to the selected setting's frequency. A time constant that moved
+        // with gain_hi inside ddt would move charge on a gain change.
         I(low_lb)   <+ ddt(V(low_lb)) / (`M_TWO_PI * fhp_lb) + V(low_lb) - V(drive_lb);
-        I(pole1_lb) <+ ddt(V(pole1_lb)) / (`M_TWO_PI * fp1_lb) + V(pole1_lb) - (V(drive_lb) - V(low_lb));
-        I(pole2_lb) <+ ddt(V(pole2_lb)) / (`M_TWO_PI * fp2_lb) + V(pole2_lb) - V(pole1_lb);
+        I(pole1_lb) <+ ddt(V(pole1_lb)) / (`M_TWO_PI * fp1_lb) + scale1_lb * (V(pole1_lb) - (V(drive_lb) - V(low_lb)));
+        I(pole2_lb) <+ ddt(V(pole2_lb)) / (`M_TWO_PI * fp2_lb) + scale2_lb * (V(pole2_lb) - V(pole1_lb));
         I(low_hb)   <+ ddt(V(low_hb)) / (`M_TWO_PI * fhp_hb) + V(low_hb) - V(drive_hb);
-        I(pole1_hb) <+ ddt(V(pole1_hb)) / (`M_TWO_PI * fp1_hb) + V(pole1_hb) - (V(drive_hb) - V(low_hb));
-        I(pole2_hb) <+ ddt(V(pole2_hb)) / (`M_TWO_PI * fp2_hb) + V(pole2_hb) - V(pole1_hb);
+        I(pole1_hb) <+ ddt(V(pole1_hb)) / (`M_TWO_PI * fp1_hb) + scale1_hb * (V(pole1_hb) - (V(drive_hb) - V(low_hb)));
+        I(pole2_hb) <+ ddt(V(pole2_hb)) / (`M_TWO_PI * fp2_hb) + scale2_hb * (V(pole2_hb) - V(pole1_hb));
 
         // --------------------------------------------------------------------
         // Output: compression, DC level and open-injector leak

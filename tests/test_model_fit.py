@@ -38,6 +38,27 @@ def test_response_fit_follows_a_gain_step():
     assert fit.fit_response(SWEEP, lowered)["gain"] == pytest.approx(5.0 * 10 ** (-0.7 / 20), rel=1e-3)
 
 
+def test_response_fit_holds_a_given_corner():
+    shape = {"gain": 10.2, "fhp": 1.7e6, "fp1": 220e6, "fp2": 650e6}
+    result = fit.fit_response(SWEEP, fit.response(SWEEP, **shape), fhp=1.7e6)
+    assert result["fhp"] == 1.7e6
+    for name in ("gain", "fp1", "fp2"):
+        assert result[name] == pytest.approx(shape[name], rel=0.01), name
+    assert result["rms_db"] < 1e-3
+
+
+def test_response_fit_refuses_a_held_corner_twice_too_high():
+    shape = {"gain": 10.2, "fhp": 1.7e6, "fp1": 220e6, "fp2": 650e6}
+    with pytest.raises(MeasurementError, match="rms"):
+        fit.fit_response(SWEEP, fit.response(SWEEP, **shape), fhp=3.4e6)
+
+
+@pytest.mark.parametrize("held", [0.0, -1.7e6, math.nan])
+def test_response_fit_refuses_a_bad_held_corner(held):
+    with pytest.raises(MeasurementError, match="held"):
+        fit.fit_response(SWEEP, fit.response(SWEEP, **SHAPE), fhp=held)
+
+
 def test_response_fit_refuses_a_notch():
     notched = fit.response(SWEEP, **SHAPE) * np.abs(1 - 0.95 * np.exp(-((np.log(SWEEP / 60e6)) / 0.2) ** 2))
     with pytest.raises(MeasurementError, match="rms"):

@@ -38,12 +38,14 @@ xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in gain_hi ibias
 rload out 0 1k
 cload out 0 3p
 
-* Each band: the output level at the operating point, the response from 1 to
-* 500 MHz, the gain at exactly 50 MHz (middle row of a three-point run) and
-* the other band's input leaking through at 50 MHz.
+* Each band: the output level at the operating point, then in each gain
+* setting the response from 1 to 500 MHz, the gain at exactly 50 MHz (middle
+* row of a three-point run) and the other band's input leaking through at
+* 50 MHz.
 .control
 set wr_singlescale
 set wr_vecnames
+let logic = @vddl[dc]
 foreach band 1 0
   if $band = 1
     set name = lb
@@ -55,21 +57,30 @@ foreach band 1 0
   let level = v(out)
   echo "out_dc_$name = $&level" >> ac_values.txt
 
-  alter vlbp acmag=$band/2
-  alter vlbn acmag=$band/2
-  alter vhbp acmag=(1-$band)/2
-  alter vhbn acmag=(1-$band)/2
-  ac dec 40 1e6 500e6
-  wrdata response_$name vr(out) vi(out)
-  ac lin 3 49e6 51e6
-  wrdata gain_$name vr(out) vi(out)
+  foreach setting 14 20
+    if $setting = 20
+      set run = "20_$name"
+      alter vgh dc=$&logic
+    else
+      set run = "_$name"
+    end
+    alter vlbp acmag=$band/2
+    alter vlbn acmag=$band/2
+    alter vhbp acmag=(1-$band)/2
+    alter vhbn acmag=(1-$band)/2
+    ac dec 40 1e6 500e6
+    wrdata response$run vr(out) vi(out)
+    ac lin 3 49e6 51e6
+    wrdata gain$run vr(out) vi(out)
 
-  alter vlbp acmag=(1-$band)/2
-  alter vlbn acmag=(1-$band)/2
-  alter vhbp acmag=$band/2
-  alter vhbn acmag=$band/2
-  ac lin 3 49e6 51e6
-  wrdata leak_$name vr(out) vi(out)
+    alter vlbp acmag=(1-$band)/2
+    alter vlbn acmag=(1-$band)/2
+    alter vhbp acmag=$band/2
+    alter vhbn acmag=$band/2
+    ac lin 3 49e6 51e6
+    wrdata leak$run vr(out) vi(out)
+  end
+  alter vgh dc=0
 end
 .endc
 .end

@@ -38,15 +38,23 @@ xdut vdd vddl 0 inlb_p inlb_n inhb_p inhb_n sel_lb test_en test_in gain_hi ibias
 rload out 0 1k noisy=0
 cload out 0 3p
 
-* Every contributor is printed in V^2/Hz at the output. The source drives
-* half of the differential voltage, so the input-referred density is twice
-* the square root of inoise_spectrum.
+* Each band in the 14 dB setting, then in the 20 dB one. Every contributor
+* is printed in V^2/Hz at the output. The source drives half of the
+* differential voltage, so the input-referred density is twice the square
+* root of inoise_spectrum.
 .control
 set sqrnoise
+let logic = @vddl[dc]
 noise v(out) vlbp lin 1 50e6 50e6 1
 print all > noise_lb.txt
 alter vsel dc=0
 noise v(out) vhbp lin 1 50e6 50e6 1
 print all > noise_hb.txt
+alter vgh dc=$&logic
+noise v(out) vhbp lin 1 50e6 50e6 1
+print all > noise20_hb.txt
+alter vsel dc=$&logic
+noise v(out) vlbp lin 1 50e6 50e6 1
+print all > noise20_lb.txt
 .endc
 .end
