@@ -32,7 +32,7 @@ def test_min_typ_max_over_rows_and_corners(tmp_path, monkeypatch):
         "gain_lb,tt,14.01,dB,schematic", "gain_lb,ss_cold,14.60,dB,schematic",
         "gain_hb,tt,14.02,dB,schematic", "gain_hb,ff_hot,13.18,dB,schematic"]))
     assert body(tables.characteristics(found, ROWS)) == [
-        ["Gain", "50", "MHz", "13.18", "14.01", "14.60", "dB", "12", "to", "16"]]
+        ["Gain", "50", "MHz", "13.18", "14.01", "14.6", "dB", "12", "to", "16"]]
 
 
 def test_extremes_in_either_order(tmp_path, monkeypatch):
@@ -40,7 +40,7 @@ def test_extremes_in_either_order(tmp_path, monkeypatch):
     forward = tables.values(values_file(tmp_path, ["gain_lb,tt,13.0,dB,s", "gain_lb,ff_hot,15.0,dB,s"]))
     backward = tables.values(values_file(tmp_path, ["gain_lb,ff_hot,15.0,dB,s", "gain_lb,tt,13.0,dB,s"]))
     assert body(tables.characteristics(forward, ROWS)) == body(tables.characteristics(backward, ROWS))
-    assert body(tables.characteristics(forward, ROWS))[0][1:4] == ["13.00", "13.00", "15.00"]
+    assert body(tables.characteristics(forward, ROWS))[0][1:4] == ["13", "13", "15"]
 
 
 def test_by_corner_gives_a_range_where_a_corner_has_two_values(tmp_path, monkeypatch):
@@ -49,7 +49,7 @@ def test_by_corner_gives_a_range_where_a_corner_has_two_values(tmp_path, monkeyp
         "hd3,tt lb=1 vdd=5.0,-36.15,dBc,s", "hd3,tt lb=0 vdd=5.0,-36.10,dBc,s",
         "hd3,ss_cold lb=1 vdd=5.0,-33.76,dBc,s"]))
     line = tables.by_corner(found, ROWS)[3]
-    assert "-36.15 to -36.10" in line and "-33.76" in line and "-50 at most (stretch)" in line
+    assert "-36.15 to -36.1" in line and "-33.76" in line and "-50 at most (stretch)" in line
 
 
 def test_limit_text():
@@ -85,3 +85,26 @@ def test_row_missing_from_the_run_fails(tmp_path, monkeypatch):
 def test_configuration_limits_include_the_locked_rows():
     rows = tables.limits()
     assert rows["gain_lb"]["min"] == 12.0 and rows["gain_lb"]["max"] == 16.0
+
+
+def test_model_table_merges_equal_bands_and_keeps_unequal_ones(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("gain_lb = 5.11003\ngain_hb = 5.11005\nkinj_lb = 0.0104\nkinj_hb = 0.0102\nnoise: none\n")
+    figures = tables.printed(log)
+    logs = {corner: figures for corner in tables.CORNERS}
+    lines = tables.model_table(logs, [("gain", ["gain_lb", "gain_hb"]), ("kinj", ["kinj_lb", "kinj_hb"])], "Parameter")
+    assert lines[3].split()[1:] == ["5.11"] * 5
+    assert lines[4].split()[1:4] == ["0.0104", "/", "0.0102"]
+
+
+def test_model_table_fails_on_a_missing_figure(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("gain_lb = 5.1\n")
+    logs = {corner: tables.printed(log) for corner in tables.CORNERS}
+    with pytest.raises(SystemExit):
+        tables.model_table(logs, [("gain", ["gain_lb", "gain_hb"])], "Parameter")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        tables.printed(tmp_path / "command.log")
