@@ -5,7 +5,7 @@
 // each list on the instance line is the highest bit here.
 module fanif_seq_cosim (
   input  wire [12:0] in_vec,
-  output wire [20:0] out_vec
+  output wire [27:0] out_vec
 );
 
   fanif_seq sequencer (
@@ -13,14 +13,15 @@ module fanif_seq_cosim (
     .rst_n     (in_vec[11]),
     .start     (in_vec[10]),
     .adc_code  (in_vec[9:0]),
-    .sel_lb    (out_vec[20]),
-    .test_en   (out_vec[19]),
-    .stim_en   (out_vec[18]),
-    .busy      (out_vec[17]),
-    .done      (out_vec[16]),
-    .pass      (out_vec[15]),
-    .step_pass (out_vec[14:10]),
-    .step_code (out_vec[9:0])
+    .sel_lb    (out_vec[27]),
+    .test_en   (out_vec[26]),
+    .gain_hi   (out_vec[25]),
+    .stim_en   (out_vec[24]),
+    .busy      (out_vec[23]),
+    .done      (out_vec[22]),
+    .pass      (out_vec[21]),
+    .step_pass (out_vec[20:14]),
+    .step_code (out_vec[13:0])
   );
 
 endmodule

@@ -5,7 +5,7 @@
 
 module reset_tb;
   localparam real PERIOD       = 12.5;
-  localparam int  WIDTH        = 21;
+  localparam int  WIDTH        = 28;
   localparam int  RESET_CYCLES = 4;
   localparam int  IDLE_CYCLES  = 32;
   localparam int  RUN_CYCLES   = 200000;
@@ -13,10 +13,12 @@ module reset_tb;
 
   // Output bit names, in the order of the packed vectors below
   string names [WIDTH] = '{
-    "sel_lb", "test_en", "stim_en", "busy", "done", "pass",
+    "sel_lb", "test_en", "gain_hi", "stim_en", "busy", "done", "pass",
     "step_pass[0]", "step_pass[1]", "step_pass[2]", "step_pass[3]", "step_pass[4]",
+    "step_pass[5]", "step_pass[6]",
     "step_code[0]", "step_code[1]", "step_code[2]", "step_code[3]", "step_code[4]",
-    "step_code[5]", "step_code[6]", "step_code[7]", "step_code[8]", "step_code[9]"};
+    "step_code[5]", "step_code[6]", "step_code[7]", "step_code[8]", "step_code[9]",
+    "step_code[10]", "step_code[11]", "step_code[12]", "step_code[13]"};
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
@@ -41,12 +43,13 @@ module reset_tb;
     .adc_code  (code_driven),
     .sel_lb    (out_driven[0]),
     .test_en   (out_driven[1]),
-    .stim_en   (out_driven[2]),
-    .busy      (out_driven[3]),
-    .done      (out_driven[4]),
-    .pass      (out_driven[5]),
-    .step_pass (out_driven[10:6]),
-    .step_code (out_driven[20:11]));
+    .gain_hi   (out_driven[2]),
+    .stim_en   (out_driven[3]),
+    .busy      (out_driven[4]),
+    .done      (out_driven[5]),
+    .pass      (out_driven[6]),
+    .step_pass (out_driven[13:7]),
+    .step_code (out_driven[27:14]));
 
   fanif_seq loose (
     .clk       (clk),
@@ -55,12 +58,13 @@ module reset_tb;
     .adc_code  (code_loose),
     .sel_lb    (out_loose[0]),
     .test_en   (out_loose[1]),
-    .stim_en   (out_loose[2]),
-    .busy      (out_loose[3]),
-    .done      (out_loose[4]),
-    .pass      (out_loose[5]),
-    .step_pass (out_loose[10:6]),
-    .step_code (out_loose[20:11]));
+    .gain_hi   (out_loose[2]),
+    .stim_en   (out_loose[3]),
+    .busy      (out_loose[4]),
+    .done      (out_loose[5]),
+    .pass      (out_loose[6]),
+    .step_pass (out_loose[13:7]),
+    .step_code (out_loose[27:14]));
 
   // ---------------------------------------------------------------------------
   // Checks
@@ -123,7 +127,7 @@ module reset_tb;
     start_loose  = 1'b0;
 
     // Run until both report done, within RUN_CYCLES
-    while (cycle < RUN_CYCLES && !(out_driven[4] === 1'b1 && out_loose[4] === 1'b1)) begin
+    while (cycle < RUN_CYCLES && !(out_driven[5] === 1'b1 && out_loose[5] === 1'b1)) begin
       code_driven = tone(cycle);
       code_loose  = tone(cycle);
       @(negedge clk);
