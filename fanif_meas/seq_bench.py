@@ -25,19 +25,23 @@ MODEL = "fanif_fit"
 LSB = 4.0 / 1024
 CLOCK = 12.5e-9
 START = 200e-9
-# The sequence takes about 136,700 cycles from start. A run that has not
-# reached done by the end of this count fails.
-SEQUENCE_CYCLES = 140_000
+# The sequence takes 167,636 cycles from start. A run that has not reached
+# done by the end of this count fails.
+SEQUENCE_CYCLES = 171_000
 STEP = CLOCK / 4
 SEED = 7
 
+# Steps with a pass bit and a code: five measurements, the 20 dB gain step
+# and the gain ratio check
+STEPS = 7
+
 # Output vector of the wrapper, highest bit first
-OUTPUTS = ("sel_lb", "test_en", "stim_en", "busy", "done", "pass",
-           *(f"step_pass{bit}" for bit in range(4, -1, -1)),
-           *(f"step_code{bit}" for bit in range(9, -1, -1)))
-NODES = ("d_sel", "d_test", "d_stim", "d_busy", "d_done", "d_pass",
-         *(f"d_p{bit}" for bit in range(4, -1, -1)),
-         *(f"d_c{bit}" for bit in range(9, -1, -1)))
+OUTPUTS = ("sel_lb", "test_en", "gain_hi", "stim_en", "busy", "done", "pass",
+           *(f"step_pass{bit}" for bit in range(STEPS - 1, -1, -1)),
+           *(f"step_code{bit}" for bit in range(2 * STEPS - 1, -1, -1)))
+NODES = ("d_sel", "d_test", "d_gain", "d_stim", "d_busy", "d_done", "d_pass",
+         *(f"d_p{bit}" for bit in range(STEPS - 1, -1, -1)),
+         *(f"d_c{bit}" for bit in range(2 * STEPS - 1, -1, -1)))
 
 
 # ----------------------------------------------------------------------------
@@ -52,20 +56,45 @@ class Part:
     sel_stuck: bool = False
 
 
+def gains20(fitted):
+    """The model's gains in the 20 dB setting. The fit gives none yet, so each band takes exactly twice its fitted
+    14 dB gain."""
+    return {f"gain20_{band}": 2 * fitted[f"gain_{band}"] for band in ("lb", "hb")}
+
+
 def parts(fitted):
-    """The good part and the bad parts, with the codes that each step must report."""
+    """The good part and the bad parts, with the codes that each step must report (low-band gain, high-band gain,
+    low-band and high-band isolation, output DC, 20 dB low-band gain, gain ratio)."""
     iso30, iso50 = 10 ** (-30 / 20), 10 ** (-50 / 20)
+    gain_lb, gain20_lb = fitted["gain_lb"], gains20(fitted)["gain20_lb"]
+
+    def step(db):
+        return {"gain20_lb": gain_lb * 10 ** (db / 20)}
+
     return [
-        Part("good", (0, 0, 0, 0, 0)),
-        Part("iso30_edge", (0, 0, 2, 2, 0), {"iso_lb": iso30, "iso_hb": iso30}, "edge"),
-        Part("iso30_mid", (0, 0, 2, 2, 0), {"iso_lb": iso30, "iso_hb": iso30}, "middle"),
-        Part("iso50_edge", (0, 0, 0, 0, 0), {"iso_lb": iso50, "iso_hb": iso50}, "edge"),
-        Part("iso50_mid", (0, 0, 0, 0, 0), {"iso_lb": iso50, "iso_hb": iso50}, "middle"),
+        Part("good", (0, 0, 0, 0, 0, 0, 0)),
+        Part("iso30_edge", (0, 0, 2, 2, 0, 0, 0), {"iso_lb": iso30, "iso_hb": iso30}, "edge"),
+        Part("iso30_mid", (0, 0, 2, 2, 0, 0, 0), {"iso_lb": iso30, "iso_hb": iso30}, "middle"),
+        Part("iso50_edge", (0, 0, 0, 0, 0, 0, 0), {"iso_lb": iso50, "iso_hb": iso50}, "edge"),
+        Part("iso50_mid", (0, 0, 0, 0, 0, 0, 0), {"iso_lb": iso50, "iso_hb": iso50}, "middle"),
         # 60 dB below the fitted high-band gain
-        Part("hb_dead", (0, 1, 0, 0, 0), {"gain_hb": fitted["gain_hb"] * 1e-3}),
-        Part("sel_stuck", (0, 0, 2, 2, 0), sel_stuck=True),
+        Part("hb_dead", (0, 1, 0, 0, 0, 0, 0), {"gain_hb": fitted["gain_hb"] * 1e-3}),
+        Part("sel_stuck", (0, 0, 2, 2, 0, 0, 0), sel_stuck=True),
         # Below the ADC's 0.5 V floor by more than the tone and six sigma of dither
-        Part("dc_rail", (3, 3, 3, 3, 3), dc="0.45"),
+        Part("dc_rail", (3, 3, 3, 3, 3, 3, 3), dc="0.45"),
+
+        # Gain setting stuck at either gain
+        Part("stuck14", (0, 0, 0, 0, 0, 1, 1), {"gain20_lb": gain_lb}),
+        Part("stuck20", (2, 0, 0, 0, 0, 0, 1), {"gain_lb": gain20_lb}),
+
+        # Gain steps 0.2 dB inside and outside each end of the 6 +- 0.5 dB
+        # window. The ratio is resolved to about 0.04 dB rms, so each part is
+        # five sigma from its edge, and the two passing parts sit on the
+        # circuit's own step limits.
+        Part("step53", (0, 0, 0, 0, 0, 0, 1), step(5.3)),
+        Part("step57", (0, 0, 0, 0, 0, 0, 0), step(5.7)),
+        Part("step63", (0, 0, 0, 0, 0, 0, 0), step(6.3)),
+        Part("step67", (0, 0, 0, 0, 0, 0, 2), step(6.7)),
     ]
 
 
@@ -175,14 +204,17 @@ def decode(values):
         if values[node] not in ("0", "1"):
             raise MeasurementError(f"{port} is unknown at the end of the run")
         bits[port] = int(values[node])
-    codes = tuple((bits[f"step_code{2 * step + 1}"] << 1) | bits[f"step_code{2 * step}"] for step in range(5))
-    passes = tuple(bits[f"step_pass{step}"] for step in range(5))
+    codes = tuple((bits[f"step_code{2 * step + 1}"] << 1) | bits[f"step_code{2 * step}"] for step in range(STEPS))
+    passes = tuple(bits[f"step_pass{step}"] for step in range(STEPS))
     return {"done": bits["done"], "busy": bits["busy"], "pass": bits["pass"], "codes": codes, "passes": passes}
 
 
 def check(result, expected):
     """Number of wrong verdicts: one for each step whose code or pass bit is not the expected one, and one for a
     wrong overall pass bit."""
+    if not len(result["codes"]) == len(result["passes"]) == len(expected):
+        raise MeasurementError(f"{len(result['codes'])} step codes and {len(result['passes'])} pass bits read, "
+                               f"{len(expected)} codes expected")
     wrong = sum(1 for code, bit, want in zip(result["codes"], result["passes"], expected)
                 if code != want or bit != (want == 0))
     return wrong + (result["pass"] != all(want == 0 for want in expected))
@@ -227,7 +259,7 @@ def write_run(folder, part, card, osdi, library, vdd, vddl):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     name, module, fitted = read_card(card)
-    parameters = dict(fitted)
+    parameters = fitted | gains20(fitted)
     unknown = [key for key in part.overrides if key not in parameters]
     if unknown:
         raise MeasurementError(f"{card}: no parameter {', '.join(unknown)}")
@@ -254,8 +286,9 @@ def write_run(folder, part, card, osdi, library, vdd, vddl):
 
 
 def run_parts(folder, plan, workers=None):
-    """Each part's deck in its own folder, on up to one worker a part."""
-    workers = min(len(plan), workers or os.cpu_count() or 1)
+    """Each part's deck in its own folder, on up to one worker a part and one a processor that this process may
+    use."""
+    workers = min(len(plan), workers or len(os.sched_getaffinity(0)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         running = {pool.submit(simulate, folder / part.name, "seq_bench"): part for part in plan}
         for future in as_completed(running):

@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_seq_bench.py : sequencer bench parsing, verdicts and part decks
 # ----------------------------------------------------------------------------
+import math
 import threading
+import time
 
 import pytest
 
@@ -14,7 +16,8 @@ from fanif_meas.waves import MeasurementError
 CARD = CASES / "seq_model.spice"
 
 # A short record of the wrapper's outputs as d_cosim writes it (times in ps):
-# steps 0 to 4 end in pass, low, high, rail and pass, and done rises at 1709 us.
+# steps 0 to 6 end in pass, low, high, rail, pass, low and high, and done
+# rises at 2096 us.
 EVENTS = [
     (1000, {"d_sel": 1}),
     (200000, {"d_busy": 1, "d_stim": 1}),
@@ -26,18 +29,24 @@ EVENTS = [
     (1600000000, {"d_c7": 1, "d_c6": 1}),
     (1700000000, {"d_test": 0, "d_stim": 0, "d_sel": 1}),
     (1708990000, {"d_p4": 1}),
-    (1709000000, {"d_busy": 0, "d_done": 1}),
+    (1710000000, {"d_gain": 1, "d_stim": 1}),
+    (1720000000, {"d_test": 1}),
+    (2090000000, {"d_c10": 1}),
+    (2095990000, {"d_c13": 1}),
+    (2096000000, {"d_busy": 0, "d_done": 1, "d_gain": 0, "d_test": 0, "d_stim": 0}),
 ]
+
+# One printable identifier a node
+IDENTIFIERS = {node: chr(33 + index) for index, node in enumerate(seq_bench.NODES)}
 
 
 def vcd_text():
-    codes = {node: chr(33 + index) for index, node in enumerate(seq_bench.NODES)}
     lines = ["$timescale 1 ps $end"]
-    lines += [f"$var wire 1 {code} {node} $end" for node, code in codes.items()]
-    lines += ["$enddefinitions $end", "$dumpvars", *(f"0{code}" for code in codes.values()), "$end"]
-    for time, changes in EVENTS:
-        lines.append(f"#{time}")
-        lines += [f"{value}{codes[node]}" for node, value in changes.items()]
+    lines += [f"$var wire 1 {code} {node} $end" for node, code in IDENTIFIERS.items()]
+    lines += ["$enddefinitions $end", "$dumpvars", *(f"0{code}" for code in IDENTIFIERS.values()), "$end"]
+    for stamp, changes in EVENTS:
+        lines.append(f"#{stamp}")
+        lines += [f"{value}{IDENTIFIERS[node]}" for node, value in changes.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -54,12 +63,23 @@ def vcd(tmp_path):
 def test_known_vector(vcd):
     values, changes = read_vcd(vcd)
     found = decode(values)
-    assert found["codes"] == (0, 1, 2, 3, 0)
-    assert found["passes"] == (1, 0, 0, 0, 1)
+    assert found["codes"] == (0, 1, 2, 3, 0, 1, 2)
+    assert found["passes"] == (1, 0, 0, 0, 1, 0, 0)
     assert (found["pass"], found["done"], found["busy"]) == (0, 1, 0)
     rises = [time for time, value in changes["d_done"] if value == "1"]
-    assert rises == [pytest.approx(1709e-6, rel=1e-12)]
+    assert rises == [pytest.approx(2096e-6, rel=1e-12)]
     assert [value for _, value in changes["d_sel"]] == ["0", "1", "0", "1"]
+    assert changes["d_gain"] == [(0.0, "0"), (pytest.approx(1710e-6, rel=1e-12), "1"),
+                                 (pytest.approx(2096e-6, rel=1e-12), "0")]
+
+
+def test_vector_order():
+    # The wrapper's highest bit is sel_lb and its lowest step_code[0].
+    assert len(seq_bench.NODES) == len(seq_bench.OUTPUTS) == 28
+    assert seq_bench.OUTPUTS[:7] == ("sel_lb", "test_en", "gain_hi", "stim_en", "busy", "done", "pass")
+    assert dict(zip(seq_bench.OUTPUTS, seq_bench.NODES))["gain_hi"] == "d_gain"
+    assert (seq_bench.OUTPUTS[7], seq_bench.OUTPUTS[13]) == ("step_pass6", "step_pass0")
+    assert (seq_bench.OUTPUTS[14], seq_bench.OUTPUTS[-1]) == ("step_code13", "step_code0")
 
 
 def garble(tmp_path, old, new):
@@ -71,13 +91,13 @@ def garble(tmp_path, old, new):
 
 
 def test_unknown_bit_at_the_end(tmp_path):
-    values, _ = read_vcd(garble(tmp_path, "#1709000000\n", "#1709000000\nx.\n"))
+    values, _ = read_vcd(garble(tmp_path, "#2096000000\n", f"#2096000000\nx{IDENTIFIERS['d_c13']}\n"))
     with pytest.raises(MeasurementError):
         decode(values)
 
 
 @pytest.mark.parametrize("old, new", [
-    ("$var wire 1 3 d_c2 $end\n", ""),          # a node missing
+    (f"$var wire 1 {IDENTIFIERS['d_c12']} d_c12 $end\n", ""),  # a node missing
     ("#800000000\n", "#800000000\nq0\n"),        # an unknown word
     ("#800000000\n", "#8e8\n"),                  # an unreadable time
     ("$timescale 1 ps $end", "$timescale 1 parsec $end"),
@@ -102,24 +122,39 @@ def found(codes, passes=None, overall=None):
 
 
 def test_right_verdicts():
-    assert check(found((0, 0, 2, 2, 0)), (0, 0, 2, 2, 0)) == 0
-    assert check(found((0, 0, 0, 0, 0)), (0, 0, 0, 0, 0)) == 0
-    assert check(found((3, 3, 3, 3, 3)), (3, 3, 3, 3, 3)) == 0
+    assert check(found((0, 0, 2, 2, 0, 0, 0)), (0, 0, 2, 2, 0, 0, 0)) == 0
+    assert check(found((0, 0, 0, 0, 0, 0, 0)), (0, 0, 0, 0, 0, 0, 0)) == 0
+    assert check(found((3, 3, 3, 3, 3, 3, 3)), (3, 3, 3, 3, 3, 3, 3)) == 0
+    assert check(found((0, 0, 0, 0, 0, 1, 1)), (0, 0, 0, 0, 0, 1, 1)) == 0
 
 
 def test_each_wrong_step_counts_once():
-    assert check(found((0, 0, 0, 2, 0)), (0, 0, 2, 2, 0)) == 1
-    assert check(found((0, 0, 2, 0, 0)), (0, 0, 2, 2, 0)) == 1
+    assert check(found((0, 0, 0, 2, 0, 0, 0)), (0, 0, 2, 2, 0, 0, 0)) == 1
+    assert check(found((0, 0, 2, 0, 0, 0, 0)), (0, 0, 2, 2, 0, 0, 0)) == 1
     # A high-band step that measured the low band passes a dead high band,
     # and the overall pass bit is then wrong too.
-    assert check(found((0, 0, 0, 0, 0)), (0, 1, 0, 0, 0)) == 2
-    # A low verdict where a high one was due
-    assert check(found((0, 0, 1, 2, 0)), (0, 0, 2, 2, 0)) == 1
+    assert check(found((0, 0, 0, 0, 0, 0, 0)), (0, 1, 0, 0, 0, 0, 0)) == 2
+    # A low verdict where a high one was due, in either order
+    assert check(found((0, 0, 1, 2, 0, 0, 0)), (0, 0, 2, 2, 0, 0, 0)) == 1
+    assert check(found((0, 0, 0, 0, 0, 0, 1)), (0, 0, 0, 0, 0, 0, 2)) == 1
+    assert check(found((0, 0, 0, 0, 0, 0, 2)), (0, 0, 0, 0, 0, 0, 1)) == 1
+    # A stuck gain setting that only the ratio check catches
+    assert check(found((0, 0, 0, 0, 0, 0, 0)), (2, 0, 0, 0, 0, 0, 1)) == 3
 
 
 def test_pass_bits_must_agree_with_codes():
-    assert check(found((0, 0, 0, 0, 0), passes=(1, 1, 0, 1, 1), overall=0), (0, 0, 0, 0, 0)) == 2
-    assert check(found((0, 1, 0, 0, 0), overall=1), (0, 1, 0, 0, 0)) == 1
+    assert check(found((0, 0, 0, 0, 0, 0, 0), passes=(1, 1, 0, 1, 1, 1, 1), overall=0), (0,) * 7) == 2
+    assert check(found((0, 1, 0, 0, 0, 0, 0), overall=1), (0, 1, 0, 0, 0, 0, 0)) == 1
+    assert check(found((0, 0, 0, 0, 0, 0, 0), passes=(1, 1, 1, 1, 1, 1, 0), overall=0), (0,) * 7) == 2
+
+
+@pytest.mark.parametrize("codes, passes", [
+    ((0, 0, 0, 0, 0), None),                    # a record of five steps
+    ((0, 0, 0, 0, 0, 0, 0), (1, 1, 1, 1, 1)),
+])
+def test_verdicts_of_the_wrong_length(codes, passes):
+    with pytest.raises(MeasurementError):
+        check(found(codes, passes), (0,) * 7)
 
 
 # ----------------------------------------------------------------------------
@@ -136,11 +171,33 @@ def test_dc_placement():
 
 
 def test_isolation_parts():
-    plan = {part.name: part for part in seq_bench.parts({"gain_hb": 5.0})}
+    plan = {part.name: part for part in seq_bench.parts({"gain_lb": 4.0, "gain_hb": 5.0})}
     assert plan["iso30_edge"].overrides["iso_lb"] == pytest.approx(0.031623, rel=1e-4)
     assert plan["iso50_mid"].overrides["iso_hb"] == pytest.approx(0.0031623, rel=1e-4)
     assert plan["hb_dead"].overrides["gain_hb"] == pytest.approx(5e-3)
     assert {plan[name].dc for name in ("iso30_edge", "iso30_mid", "iso50_edge", "iso50_mid")} == {"edge", "middle"}
+
+
+def test_gains_of_the_20db_setting():
+    # Each band's own gain, doubled
+    assert seq_bench.gains20({"gain_lb": 4.0, "gain_hb": 5.0, "vout_dc": 3.0}) == {"gain20_lb": 8.0,
+                                                                                   "gain20_hb": 10.0}
+
+
+def test_gain_setting_parts():
+    plan = {part.name: part for part in seq_bench.parts({"gain_lb": 4.0, "gain_hb": 5.0})}
+    assert plan["stuck14"].overrides == {"gain20_lb": 4.0}
+    assert plan["stuck20"].overrides == {"gain_lb": 8.0}
+    assert plan["stuck14"].expected[5:] == (1, 1)
+    assert plan["stuck20"].expected[0] == 2 and plan["stuck20"].expected[6] == 1
+    steps = {name: 20 * math.log10(plan[name].overrides["gain20_lb"] / 4.0)
+             for name in ("step53", "step57", "step63", "step67")}
+    assert steps == pytest.approx({"step53": 5.3, "step57": 5.7, "step63": 6.3, "step67": 6.7}, abs=1e-9)
+    # Only the ratio check may fail, low below the window and high above it
+    assert [plan[name].expected for name in ("step53", "step57", "step63", "step67")] == [
+        (0, 0, 0, 0, 0, 0, 1), (0,) * 7, (0,) * 7, (0, 0, 0, 0, 0, 0, 2)]
+    assert all(len(part.expected) == seq_bench.STEPS for part in plan.values())
+    assert len(plan) == 14
 
 
 def test_card_round_trip(tmp_path):
@@ -167,23 +224,37 @@ def test_garbled_card(tmp_path, text):
 
 
 def test_part_deck(tmp_path):
-    part = Part("stuck", (0, 0, 2, 2, 0), {"iso_lb": 0.25}, "middle", sel_stuck=True)
+    part = Part("stuck", (0, 0, 2, 2, 0, 0, 0), {"iso_lb": 0.25}, "middle", sel_stuck=True)
     level = write_run(tmp_path / "run", part, CARD, tmp_path / "fanif.osdi", tmp_path / "seq.so", 5.0, 1.8)
     assert level == pytest.approx(0.5 + 648.5 * LSB)
     deck = (tmp_path / "run" / "seq_bench.sp").read_text()
     assert "@" not in deck
     assert "rsel   vddl    sel_lb  50" in deck
     assert "out_high=1.8 " in deck
+    assert "rgh    gh_s    gain_hi  50" in deck
+    assert "actrl  [d_sel d_test d_gain] [sel_s test_s gh_s] to_vddl" in deck
+    assert "vgh" not in deck
     _, _, parameters = read_card(tmp_path / "run" / "part.spice")
     assert parameters["iso_lb"] == 0.25
     assert parameters["iso_hb"] == 0.00071789329
+    assert parameters["gain20_lb"] == pytest.approx(2 * 5.0929658, rel=1e-9)
+    assert parameters["gain20_hb"] == pytest.approx(2 * 5.0929858, rel=1e-9)
+    assert parameters["gain_lb"] == 5.0929658
     assert parameters["vout_dc"] == pytest.approx(level)
     assert f".options seed={seq_bench.SEED}\n" in deck
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
 
 
+def test_part_deck_with_a_20db_override(tmp_path):
+    part = Part("stuck", (0, 0, 0, 0, 0, 1, 1), {"gain20_lb": 5.0929658})
+    write_run(tmp_path / "run", part, CARD, tmp_path / "fanif.osdi", tmp_path / "seq.so", 5.0, 1.8)
+    _, _, parameters = read_card(tmp_path / "run" / "part.spice")
+    assert parameters["gain20_lb"] == parameters["gain_lb"] == 5.0929658
+    assert parameters["gain20_hb"] == pytest.approx(2 * 5.0929858, rel=1e-9)
+
+
 def test_unknown_override(tmp_path):
-    part = Part("bad", (0, 0, 0, 0, 0), {"gain_mb": 1.0})
+    part = Part("bad", (0,) * 7, {"gain_mb": 1.0})
     with pytest.raises(MeasurementError):
         write_run(tmp_path / "run", part, CARD, tmp_path / "fanif.osdi", tmp_path / "seq.so", 5.0, 1.8)
 
@@ -198,8 +269,26 @@ def test_output_dc_line(tmp_path):
             out_dc(log)
 
 
+def test_workers_follow_the_processors(tmp_path, monkeypatch):
+    plan = [Part(name, (0,) * 7) for name in ("first", "second", "third")]
+    lock, running, most = threading.Lock(), [0], [0]
+
+    def fake(folder, deck):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.2)
+        with lock:
+            running[0] -= 1
+
+    monkeypatch.setattr(seq_bench, "simulate", fake)
+    monkeypatch.setattr(seq_bench.os, "sched_getaffinity", lambda pid: {0, 1})
+    seq_bench.run_parts(tmp_path, plan)
+    assert most[0] == 2
+
+
 def test_parts_run_side_by_side(tmp_path, monkeypatch):
-    plan = [Part(name, (0, 0, 0, 0, 0)) for name in ("first", "second", "third")]
+    plan = [Part(name, (0,) * 7) for name in ("first", "second", "third")]
     meeting = threading.Barrier(3, timeout=10)
     ran = []
 
@@ -213,7 +302,7 @@ def test_parts_run_side_by_side(tmp_path, monkeypatch):
 
 
 def test_a_failed_part_fails_the_bench(tmp_path, monkeypatch):
-    plan = [Part(name, (0, 0, 0, 0, 0)) for name in ("good", "broken")]
+    plan = [Part(name, (0,) * 7) for name in ("good", "broken")]
 
     def fake(folder, deck):
         if folder.name == "broken":

@@ -47,8 +47,6 @@ vstart  start_a 0  pwl(0 0 200n 0 200.02n 1 250n 1 250.02n 0)
 * the sample rate.
 btone  tin_s   0  v = 0.25*sin(2*pi*20e6*time)*v(stim)
 rtin   tin_s   test_in  50
-vgh    gh_s    0  0
-rgh    gh_s    gain_hi  50
 
 * ----------------------------------------------------------------------------
 * Bench ADC, 0.5 V to 4.5 V in 1024 codes
@@ -78,24 +76,26 @@ aclock [clk_a rst_a start_a] [clk rst_n start] to_logic
 * Both lists run from the highest bit of the wrapper's vectors down. The
 * 1 ns output delay clears the first time step.
 aseq   [clk rst_n start code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
-+      [d_sel d_test d_stim d_busy d_done d_pass
-+       d_p4 d_p3 d_p2 d_p1 d_p0 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] sequencer
++      [d_sel d_test d_gain d_stim d_busy d_done d_pass
++       d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0
++       d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] sequencer
 .model sequencer d_cosim simulation="@LIBRARY@" delay=1n
 
-actrl  [d_sel d_test] [sel_s test_s] to_vddl
+actrl  [d_sel d_test d_gain] [sel_s test_s gh_s] to_vddl
 astim  [d_stim] [stim] to_unit
 .model to_vddl dac_bridge out_low=0 out_high=@VDDL@ out_undef=0 t_rise=1n t_fall=1n
 .model to_unit dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n
 @SEL_WIRING@
 rtest  test_s  test_en  50
+rgh    gh_s    gain_hi  50
 
 .save v(out)
 
 .control
-esave d_sel d_test d_stim d_busy d_done d_pass d_p4 d_p3 d_p2 d_p1 d_p0 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
+esave d_sel d_test d_gain d_stim d_busy d_done d_pass d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 tran @STEP@ @STOP@ 0 @STEP@
 meas tran out_dc avg v(out) from=@SETTLED@ to=@STOP@
 echo "out_dc = $&out_dc"
-eprvcd d_sel d_test d_stim d_busy d_done d_pass d_p4 d_p3 d_p2 d_p1 d_p0 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 > outputs.vcd
+eprvcd d_sel d_test d_gain d_stim d_busy d_done d_pass d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 > outputs.vcd
 .endc
 .end
