@@ -175,7 +175,7 @@ module fanif_seq (
   // I^2 + Q^2
   // --------------------------------------------------------------------------
   // One multiplier bit takes two cycles, the low 17 and the high 16 bits of
-  // the addition.
+  // the addition. The multiplicand moves up by 15 bits at most.
   logic [30:0] mul_a;
   logic [15:0] mul_b;
   logic [15:0] mag_q;
@@ -190,7 +190,8 @@ module fanif_seq (
   logic        high_below, high_equal_lower, low_below;
   logic        above, below;
 
-  // Isolation limits, each band's gain power shifted to the 660-sample scale
+  // Isolation limits, each band's gain power held inside the 14 dB window and
+  // shifted to the 660-sample scale
   logic [20:0] ref_lb, ref_hb;
 
   assign power     = {power_high, power_low};
