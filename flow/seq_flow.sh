@@ -14,8 +14,10 @@ work=$out/orfs
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
 
-# Two threads at most, so the flow shares the machine with the other benches
-cores=$(nproc)
+# Two threads at most, so the flow shares the machine with the other benches.
+# nproc is asked without OMP_NUM_THREADS, which the sign-off sets to 1 for
+# the simulators and which nproc would otherwise report.
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 [ "$cores" -gt 2 ] && cores=2
 
 fail() {
