@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .model import simulate
+from .model import band_gain, simulate
 from .waves import MeasurementError, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +24,7 @@ MODEL = "fanif_fit"
 
 LSB = 4.0 / 1024
 CLOCK = 12.5e-9
+TONE = 20e6
 START = 200e-9
 # The sequence takes 167,636 cycles from start. A run that has not reached
 # done by the end of this count fails.
@@ -56,20 +57,34 @@ class Part:
     sel_stuck: bool = False
 
 
-def gains20(fitted):
-    """The model's gains in the 20 dB setting. The fit gives none yet, so each band takes exactly twice its fitted
-    14 dB gain."""
-    return {f"gain20_{band}": 2 * fitted[f"gain_{band}"] for band in ("lb", "hb")}
+def setting_names(setting):
+    """The model parameters of one gain setting that the gain switch moves, both bands."""
+    poles = f"_{setting}" if setting else ""
+    return [f"{name}_{band}" for band in ("lb", "hb")
+            for name in (f"gain{setting}", f"kinj{setting}", f"fp1{poles}", f"fp2{poles}")]
+
+
+def stuck_at(fitted, setting):
+    """Overrides that leave both bands in one setting whatever gain_hi does."""
+    other = "" if setting == "20" else "20"
+    return {name: fitted[kept] for name, kept in zip(setting_names(other), setting_names(setting))}
+
+
+def test_step_db(parameters):
+    """The low band's 20 dB test-mode gain over its 14 dB one at the tone, as the model gives it."""
+    gain14, gain20 = (parameters[f"kinj{setting}_lb"] * band_gain(parameters, "lb", TONE, setting)
+                      for setting in ("", "20"))
+    return 20 * math.log10(gain20 / gain14)
 
 
 def parts(fitted):
     """The good part and the bad parts, with the codes that each step must report (low-band gain, high-band gain,
     low-band and high-band isolation, output DC, 20 dB low-band gain, gain ratio)."""
     iso30, iso50 = 10 ** (-30 / 20), 10 ** (-50 / 20)
-    gain_lb, gain20_lb = fitted["gain_lb"], gains20(fitted)["gain20_lb"]
+    nominal = test_step_db(fitted)
 
     def step(db):
-        return {"gain20_lb": gain_lb * 10 ** (db / 20)}
+        return {"gain20_lb": fitted["gain20_lb"] * 10 ** ((db - nominal) / 20)}
 
     return [
         Part("good", (0, 0, 0, 0, 0, 0, 0)),
@@ -84,13 +99,12 @@ def parts(fitted):
         Part("dc_rail", (3, 3, 3, 3, 3, 3, 3), dc="0.45"),
 
         # Gain setting stuck at either gain
-        Part("stuck14", (0, 0, 0, 0, 0, 1, 1), {"gain20_lb": gain_lb}),
-        Part("stuck20", (2, 0, 0, 0, 0, 0, 1), {"gain_lb": gain20_lb}),
+        Part("stuck14", (0, 0, 0, 0, 0, 1, 1), stuck_at(fitted, "")),
+        Part("stuck20", (2, 2, 0, 0, 0, 0, 1), stuck_at(fitted, "20")),
 
-        # Gain steps 0.2 dB inside and outside each end of the 6 +- 0.5 dB
+        # Test-mode steps 0.2 dB inside and outside each end of the 6 +- 0.5 dB
         # window. The ratio is resolved to about 0.04 dB rms, so each part is
-        # five sigma from its edge, and the two passing parts sit on the
-        # circuit's own step limits.
+        # five sigma from its edge.
         Part("step53", (0, 0, 0, 0, 0, 0, 1), step(5.3)),
         Part("step57", (0, 0, 0, 0, 0, 0, 0), step(5.7)),
         Part("step63", (0, 0, 0, 0, 0, 0, 0), step(6.3)),
@@ -259,7 +273,7 @@ def write_run(folder, part, card, osdi, library, vdd, vddl):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     name, module, fitted = read_card(card)
-    parameters = fitted | gains20(fitted)
+    parameters = dict(fitted)
     unknown = [key for key in part.overrides if key not in parameters]
     if unknown:
         raise MeasurementError(f"{card}: no parameter {', '.join(unknown)}")

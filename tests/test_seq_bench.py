@@ -171,26 +171,38 @@ def test_dc_placement():
 
 
 def test_isolation_parts():
-    plan = {part.name: part for part in seq_bench.parts({"gain_lb": 4.0, "gain_hb": 5.0})}
+    _, _, fitted = read_card(CARD)
+    plan = {part.name: part for part in seq_bench.parts(fitted | {"gain_hb": 5.0})}
     assert plan["iso30_edge"].overrides["iso_lb"] == pytest.approx(0.031623, rel=1e-4)
     assert plan["iso50_mid"].overrides["iso_hb"] == pytest.approx(0.0031623, rel=1e-4)
     assert plan["hb_dead"].overrides["gain_hb"] == pytest.approx(5e-3)
     assert {plan[name].dc for name in ("iso30_edge", "iso30_mid", "iso50_edge", "iso50_mid")} == {"edge", "middle"}
 
 
-def test_gains_of_the_20db_setting():
-    # Each band's own gain, doubled
-    assert seq_bench.gains20({"gain_lb": 4.0, "gain_hb": 5.0, "vout_dc": 3.0}) == {"gain20_lb": 8.0,
-                                                                                   "gain20_hb": 10.0}
+def test_test_step_of_the_card():
+    # 20 log10(9.9300612 / 5.0929658) = 5.800 dB of gain, 20 log10(0.010224 / 0.010387904) = -0.138 dB
+    # of injector, and at 20 MHz the 20 dB poles take 0.028 dB against the 14 dB poles' 0.021 dB
+    _, _, parameters = read_card(CARD)
+    assert seq_bench.test_step_db(parameters) == pytest.approx(5.800 - 0.138 - 0.007, abs=0.002)
+    assert seq_bench.test_step_db(parameters | {"kinj20_lb": parameters["kinj_lb"]}) == pytest.approx(5.793, abs=0.002)
+
+
+def test_stuck_settings_move_both_bands():
+    _, _, fitted = read_card(CARD)
+    stuck14, stuck20 = seq_bench.stuck_at(fitted, ""), seq_bench.stuck_at(fitted, "20")
+    assert stuck14["gain20_lb"] == fitted["gain_lb"] and stuck14["gain20_hb"] == fitted["gain_hb"]
+    assert stuck14["kinj20_lb"] == fitted["kinj_lb"] and stuck14["fp1_20_hb"] == fitted["fp1_hb"]
+    assert stuck20["gain_lb"] == fitted["gain20_lb"] and stuck20["gain_hb"] == fitted["gain20_hb"]
+    assert stuck20["kinj_hb"] == fitted["kinj20_hb"] and stuck20["fp2_lb"] == fitted["fp2_20_lb"]
+    assert len(stuck14) == len(stuck20) == 8
 
 
 def test_gain_setting_parts():
-    plan = {part.name: part for part in seq_bench.parts({"gain_lb": 4.0, "gain_hb": 5.0})}
-    assert plan["stuck14"].overrides == {"gain20_lb": 4.0}
-    assert plan["stuck20"].overrides == {"gain_lb": 8.0}
-    assert plan["stuck14"].expected[5:] == (1, 1)
-    assert plan["stuck20"].expected[0] == 2 and plan["stuck20"].expected[6] == 1
-    steps = {name: 20 * math.log10(plan[name].overrides["gain20_lb"] / 4.0)
+    _, _, fitted = read_card(CARD)
+    plan = {part.name: part for part in seq_bench.parts(fitted)}
+    assert plan["stuck14"].expected == (0, 0, 0, 0, 0, 1, 1)
+    assert plan["stuck20"].expected == (2, 2, 0, 0, 0, 0, 1)
+    steps = {name: seq_bench.test_step_db(fitted | plan[name].overrides)
              for name in ("step53", "step57", "step63", "step67")}
     assert steps == pytest.approx({"step53": 5.3, "step57": 5.7, "step63": 6.3, "step67": 6.7}, abs=1e-9)
     # Only the ratio check may fail, low below the window and high above it
@@ -205,7 +217,7 @@ def test_card_round_trip(tmp_path):
     assert (name, module) == ("fanif_fit", "fanif")
     assert parameters["gain_lb"] == 5.0929658
     assert parameters["tau_sw"] == 7.1474683e-08
-    assert len(parameters) == 7
+    assert len(parameters) == 22
     write_card(tmp_path / "copy.spice", "other", module, parameters | {"iso_lb": 0.5})
     assert read_card(tmp_path / "copy.spice") == ("other", "fanif", parameters | {"iso_lb": 0.5})
 
@@ -237,8 +249,8 @@ def test_part_deck(tmp_path):
     _, _, parameters = read_card(tmp_path / "run" / "part.spice")
     assert parameters["iso_lb"] == 0.25
     assert parameters["iso_hb"] == 0.00071789329
-    assert parameters["gain20_lb"] == pytest.approx(2 * 5.0929658, rel=1e-9)
-    assert parameters["gain20_hb"] == pytest.approx(2 * 5.0929858, rel=1e-9)
+    assert parameters["gain20_lb"] == 9.9300612
+    assert parameters["gain20_hb"] == 9.9301021
     assert parameters["gain_lb"] == 5.0929658
     assert parameters["vout_dc"] == pytest.approx(level)
     assert f".options seed={seq_bench.SEED}\n" in deck
@@ -250,7 +262,7 @@ def test_part_deck_with_a_20db_override(tmp_path):
     write_run(tmp_path / "run", part, CARD, tmp_path / "fanif.osdi", tmp_path / "seq.so", 5.0, 1.8)
     _, _, parameters = read_card(tmp_path / "run" / "part.spice")
     assert parameters["gain20_lb"] == parameters["gain_lb"] == 5.0929658
-    assert parameters["gain20_hb"] == pytest.approx(2 * 5.0929858, rel=1e-9)
+    assert parameters["gain20_hb"] == 9.9301021
 
 
 def test_unknown_override(tmp_path):
