@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* ac.sp : gain, flatness and off-channel rejection
+* ac.sp : gain, gain step, flatness and off-channel rejection
 * ----------------------------------------------------------------------------
 .include ../netlist/fanif.spice
-.param vddl=1.8
+.param vddl=1.8 gain=0
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -16,7 +16,7 @@ vten   ten_s   0  0
 rten   ten_s   test_en  50
 vtin   tin_s   0  0
 rtin   tin_s   test_in  50
-vgh    gh_s    0  0
+vgh    gh_s    0  {gain*vddl}
 rgh    gh_s    gain_hi  50
 
 * ----------------------------------------------------------------------------
@@ -42,51 +42,65 @@ cload out 0 3p
 .control
 set wr_singlescale
 set wr_vecnames
-* low band selected
-alter vhbp acmag=0
-alter vhbn acmag=0
-ac dec 40 5e6 200e6
-wrdata response_lb vdb(out)
-meas ac gain_lb_db find vdb(out) at=50e6
-meas ac top_lb max vdb(out) from=10e6 to=100e6
-meas ac bottom_lb min vdb(out) from=10e6 to=100e6
-let flat_lb_db = top_lb - gain_lb_db
-if (gain_lb_db - bottom_lb) > flat_lb_db
-  let flat_lb_db = gain_lb_db - bottom_lb
-end
-print flat_lb_db
-set gain_lb = $&gain_lb_db
-alter vlbp acmag=0
-alter vlbn acmag=0
-alter vhbp acmag=0.5
-alter vhbn acmag=0.5
-ac lin 3 49e6 51e6
-meas ac leak_lb find vdb(out) at=50e6
-let rej_lb_db = $gain_lb - leak_lb
-print rej_lb_db
 
-* high band selected
-alter vsel dc=0
-alter vlbp acmag=0
-alter vlbn acmag=0
-ac dec 40 5e6 200e6
-wrdata response_hb vdb(out)
-meas ac gain_hb_db find vdb(out) at=50e6
-meas ac top_hb max vdb(out) from=10e6 to=100e6
-meas ac bottom_hb min vdb(out) from=10e6 to=100e6
-let flat_hb_db = top_hb - gain_hb_db
-if (gain_hb_db - bottom_hb) > flat_hb_db
-  let flat_hb_db = gain_hb_db - bottom_hb
+* The 14 dB setting runs first and keeps its figure names; the 20 dB figures
+* carry 20 after their stem. Flatness takes the response at 10 and 100 MHz
+* as well as every point between, since neither lies on the sweep's grid.
+foreach setting 14 20
+  if $setting = 20
+    alterparam gain = 1
+    reset
+    set tag = 20
+  else
+    set tag = ""
+  end
+
+  foreach selected 1 0
+    if $selected = 1
+      set band = lb
+      set other = hb
+    else
+      set band = hb
+      set other = lb
+      alter vsel dc=0
+    end
+
+* selected band driven
+    alter v{$band}p acmag=0.5
+    alter v{$band}n acmag=0.5
+    alter v{$other}p acmag=0
+    alter v{$other}n acmag=0
+    ac dec 40 5e6 200e6
+    wrdata response{$tag}_{$band} vdb(out)
+    meas ac gain{$tag}_{$band}_db find vdb(out) at=50e6
+    meas ac top{$tag}_{$band} max vdb(out) from=10e6 to=100e6
+    meas ac bottom{$tag}_{$band} min vdb(out) from=10e6 to=100e6
+    meas ac low{$tag}_{$band} find vdb(out) at=10e6
+    meas ac high{$tag}_{$band} find vdb(out) at=100e6
+    let gain = gain{$tag}_{$band}_db
+    let top = max(top{$tag}_{$band}, max(low{$tag}_{$band}, high{$tag}_{$band}))
+    let bottom = min(bottom{$tag}_{$band}, min(low{$tag}_{$band}, high{$tag}_{$band}))
+    let flat = max(top - gain, gain - bottom)
+    echo "flat{$tag}_{$band}_db = $&flat"
+    set gain_now = $&gain
+    set gain{$setting}_{$band} = $&gain
+
+* other band driven
+    alter v{$band}p acmag=0
+    alter v{$band}n acmag=0
+    alter v{$other}p acmag=0.5
+    alter v{$other}n acmag=0.5
+    ac lin 3 49e6 51e6
+    meas ac leak{$tag}_{$band} find vdb(out) at=50e6
+    let rejection = $gain_now - leak{$tag}_{$band}
+    echo "rej{$tag}_{$band}_db = $&rejection"
+  end
 end
-print flat_hb_db
-set gain_hb = $&gain_hb_db
-alter vhbp acmag=0
-alter vhbn acmag=0
-alter vlbp acmag=0.5
-alter vlbn acmag=0.5
-ac lin 3 49e6 51e6
-meas ac leak_hb find vdb(out) at=50e6
-let rej_hb_db = $gain_hb - leak_hb
-print rej_hb_db
+
+* step between the settings
+let step = $gain20_lb - $gain14_lb
+echo "step_lb_db = $&step"
+let step = $gain20_hb - $gain14_hb
+echo "step_hb_db = $&step"
 .endc
 .end

@@ -2,7 +2,7 @@
 * idle.sp : supply current in either band
 * ----------------------------------------------------------------------------
 .include ../netlist/fanif.spice
-.param vddl=1.8
+.param vddl=1.8 gain=0
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -19,7 +19,7 @@ vten   ten_s   0  0
 rten   ten_s   test_en  50
 vtin   tin_s   0  0
 rtin   tin_s   test_in  50
-vgh    gh_s    0  0
+vgh    gh_s    0  {gain*vddl}
 rgh    gh_s    gain_hi  50
 
 * ----------------------------------------------------------------------------

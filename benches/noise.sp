@@ -2,7 +2,7 @@
 * noise.sp : input-referred noise at 50 MHz, amplifier alone
 * ----------------------------------------------------------------------------
 .include ../netlist/fanif.spice
-.param vddl=1.8
+.param vddl=1.8 gain=0
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and controls, all bench resistors noiseless
@@ -16,7 +16,7 @@ vten   ten_s   0  0
 rten   ten_s   test_en  50 noisy=0
 vtin   tin_s   0  0
 rtin   tin_s   test_in  50 noisy=0
-vgh    gh_s    0  0
+vgh    gh_s    0  {gain*vddl}
 rgh    gh_s    gain_hi  50 noisy=0
 
 * ----------------------------------------------------------------------------
@@ -42,7 +42,8 @@ cload out 0 3p
 * Every contributor is printed in V^2/Hz at the output, and the post script
 * refuses a negative or undefined one before it reports the figures. The
 * input-referred density is doubled, because each source drives half of the
-* differential voltage. The sweeps feed the datasheet's noise plot.
+* differential voltage. The sweeps feed the datasheet's noise plot. The 20 dB
+* setting follows in the same run, with the gain switch fully on.
 .control
 set sqrnoise
 set wr_singlescale
@@ -58,5 +59,20 @@ print all > contributors_hb.txt
 noise v(out) vhbp dec 10 5e6 500e6
 setplot previous
 wrdata spectrum_hb inoise_spectrum
+
+* 20 dB setting
+alterparam gain = 1
+reset
+noise v(out) vlbp lin 1 50e6 50e6 1
+print all > contributors20_lb.txt
+noise v(out) vlbp dec 10 5e6 500e6
+setplot previous
+wrdata spectrum20_lb inoise_spectrum
+alter vsel dc=0
+noise v(out) vhbp lin 1 50e6 50e6 1
+print all > contributors20_hb.txt
+noise v(out) vhbp dec 10 5e6 500e6
+setplot previous
+wrdata spectrum20_hb inoise_spectrum
 .endc
 .end

@@ -2,7 +2,7 @@
 * swing.sp : output swing at 1 dB compression, 20 MHz
 * ----------------------------------------------------------------------------
 .include ../netlist/fanif.spice
-.param vddl=1.8 lb=1 vamp=0
+.param vddl=1.8 lb=1 vamp=0 gain=0
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -16,7 +16,7 @@ vten   ten_s   0  0
 rten   ten_s   test_en  50
 vtin   tin_s   0  0
 rtin   tin_s   test_in  50
-vgh    gh_s    0  0
+vgh    gh_s    0  {gain*vddl}
 rgh    gh_s    gain_hi  50
 
 * ----------------------------------------------------------------------------

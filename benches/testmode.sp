@@ -2,7 +2,7 @@
 * testmode.sp : test-mode gain against mission-mode gain at 20 MHz
 * ----------------------------------------------------------------------------
 .include ../netlist/fanif.spice
-.param vddl=1.8 band=1 fix=0 inj=0 other=0
+.param vddl=1.8 band=1 fix=0 inj=0 other=0 gain=0
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -20,7 +20,7 @@ vten   ten_s   0  pwl(0 0 1u 0 1.001u {vddl})
 rten   ten_s   test_en  50
 vtin   tin_s   0  dc 0 sin(0 0.2 20e6 1u)
 rtin   tin_s   test_in  50
-vgh    gh_s    0  0
+vgh    gh_s    0  {gain*vddl}
 rgh    gh_s    gain_hi  50
 
 * ----------------------------------------------------------------------------

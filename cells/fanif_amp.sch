@@ -105,233 +105,174 @@ C {devices/capa.sym} 520 900 0 0 {name=C5 value=0.3p m=1}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l60 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l61 sig_type=std_logic lab=vdd}
 T {M7 p-well junction, estimate} 460 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R10 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=R10 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1170 0 1 {name=l301 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 200 1230 0 1 {name=l302 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 180 1200 0 0 {name=l303 sig_type=std_logic lab=vss}
-T {RS end unit} 140 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=R11 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+T {RS end unit, eleven in parallel at each end: the 20 dB degeneration} 140 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1200 0 0 {name=R11 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 1170 0 1 {name=l304 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 520 1230 0 1 {name=l305 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 500 1200 0 0 {name=l306 sig_type=std_logic lab=vss}
-T {RS end unit} 460 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=R12 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+T {unit 2/8.17 um: 11, 5, 5 and 11 in parallel hold the 14 dB degeneration at 888 ohm at tt} 460 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1200 0 0 {name=R12 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 840 1170 0 1 {name=l307 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 840 1230 0 1 {name=l308 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l309 sig_type=std_logic lab=vss}
 T {RS end unit} 780 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1160 1200 0 0 {name=R13 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1160 1200 0 0 {name=R13 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1160 1170 0 1 {name=l310 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1160 1230 0 1 {name=l311 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 1140 1200 0 0 {name=l312 sig_type=std_logic lab=vss}
 T {RS end unit} 1100 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 1200 0 0 {name=R14 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1480 1200 0 0 {name=R14 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1480 1170 0 1 {name=l313 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1480 1230 0 1 {name=l314 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l315 sig_type=std_logic lab=vss}
 T {RS end unit} 1420 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=R15 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 1200 0 0 {name=R15 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 1170 0 1 {name=l316 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 1800 1230 0 1 {name=l317 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l318 sig_type=std_logic lab=vss}
 T {RS end unit} 1740 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2120 1200 0 0 {name=R16 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2120 1200 0 0 {name=R16 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2120 1170 0 1 {name=l319 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2120 1230 0 1 {name=l320 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 2100 1200 0 0 {name=l321 sig_type=std_logic lab=vss}
 T {RS end unit} 2060 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2440 1200 0 0 {name=R17 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2440 1200 0 0 {name=R17 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2440 1170 0 1 {name=l322 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2440 1230 0 1 {name=l323 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=l324 sig_type=std_logic lab=vss}
 T {RS end unit} 2380 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2760 1200 0 0 {name=R18 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2760 1200 0 0 {name=R18 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2760 1170 0 1 {name=l325 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 2760 1230 0 1 {name=l326 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 2740 1200 0 0 {name=l327 sig_type=std_logic lab=vss}
 T {RS end unit} 2700 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3080 1200 0 0 {name=R19 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3080 1200 0 0 {name=R19 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3080 1170 0 1 {name=l328 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 3080 1230 0 1 {name=l329 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 3060 1200 0 0 {name=l330 sig_type=std_logic lab=vss}
 T {RS end unit} 3020 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3400 1200 0 0 {name=R20 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3400 1200 0 0 {name=R20 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3400 1170 0 1 {name=l331 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 3400 1230 0 1 {name=l332 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 3380 1200 0 0 {name=l333 sig_type=std_logic lab=vss}
 T {RS end unit} 3340 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3720 1200 0 0 {name=R21 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3720 1170 0 1 {name=l334 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 3720 1230 0 1 {name=l335 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 3700 1200 0 0 {name=l336 sig_type=std_logic lab=vss}
-T {RS end unit} 3660 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 1200 0 0 {name=R22 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4040 1170 0 1 {name=l337 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 4040 1230 0 1 {name=l338 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 4020 1200 0 0 {name=l339 sig_type=std_logic lab=vss}
-T {RS end unit} 3980 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4360 1200 0 0 {name=R23 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4360 1170 0 1 {name=l340 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 4360 1230 0 1 {name=l341 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 4340 1200 0 0 {name=l342 sig_type=std_logic lab=vss}
-T {RS end unit} 4300 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4680 1200 0 0 {name=R24 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4680 1170 0 1 {name=l343 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 4680 1230 0 1 {name=l344 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 4660 1200 0 0 {name=l345 sig_type=std_logic lab=vss}
-T {RS end unit} 4620 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R25 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1470 0 1 {name=l346 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 200 1530 0 1 {name=l347 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 180 1500 0 0 {name=l348 sig_type=std_logic lab=vss}
-T {RS middle unit} 140 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1500 0 0 {name=R26 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 1470 0 1 {name=l349 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 520 1530 0 1 {name=l350 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 500 1500 0 0 {name=l351 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R21 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1470 0 1 {name=l334 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 200 1530 0 1 {name=l335 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {RS middle unit, five in parallel in each half: ends to middle 11 to 5 sets the 6.0 dB step at tt} 140 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1500 0 0 {name=R22 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=l337 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 520 1530 0 1 {name=l338 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 500 1500 0 0 {name=l339 sig_type=std_logic lab=vss}
 T {RS middle unit} 460 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1500 0 0 {name=R27 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1470 0 1 {name=l352 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 840 1530 0 1 {name=l353 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 820 1500 0 0 {name=l354 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 840 1500 0 0 {name=R23 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1470 0 1 {name=l340 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 840 1530 0 1 {name=l341 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l342 sig_type=std_logic lab=vss}
 T {RS middle unit} 780 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1160 1500 0 0 {name=R28 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 1470 0 1 {name=l355 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 1160 1530 0 1 {name=l356 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 1140 1500 0 0 {name=l357 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1160 1500 0 0 {name=R24 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 1470 0 1 {name=l343 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 1160 1530 0 1 {name=l344 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 1140 1500 0 0 {name=l345 sig_type=std_logic lab=vss}
 T {RS middle unit} 1100 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 1500 0 0 {name=R29 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1480 1470 0 1 {name=l358 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 1480 1530 0 1 {name=l359 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 1460 1500 0 0 {name=l360 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1480 1500 0 0 {name=R25 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 1470 0 1 {name=l346 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 1480 1530 0 1 {name=l347 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 1460 1500 0 0 {name=l348 sig_type=std_logic lab=vss}
 T {RS middle unit} 1420 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1500 0 0 {name=R30 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 1470 0 1 {name=l361 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 1800 1530 0 1 {name=l362 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 1780 1500 0 0 {name=l363 sig_type=std_logic lab=vss}
-T {RS middle unit} 1740 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2120 1500 0 0 {name=R31 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2120 1470 0 1 {name=l364 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 2120 1530 0 1 {name=l365 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 2100 1500 0 0 {name=l366 sig_type=std_logic lab=vss}
-T {RS middle unit} 2060 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2440 1500 0 0 {name=R32 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2440 1470 0 1 {name=l367 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 2440 1530 0 1 {name=l368 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 2420 1500 0 0 {name=l369 sig_type=std_logic lab=vss}
-T {RS middle unit} 2380 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2760 1500 0 0 {name=R33 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2760 1470 0 1 {name=l370 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 2760 1530 0 1 {name=l371 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 2740 1500 0 0 {name=l372 sig_type=std_logic lab=vss}
-T {RS middle unit} 2700 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3080 1500 0 0 {name=R34 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3080 1470 0 1 {name=l373 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 3080 1530 0 1 {name=l374 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 3060 1500 0 0 {name=l375 sig_type=std_logic lab=vss}
-T {RS middle unit} 3020 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3400 1500 0 0 {name=R35 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3400 1470 0 1 {name=l376 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 3400 1530 0 1 {name=l377 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 3380 1500 0 0 {name=l378 sig_type=std_logic lab=vss}
-T {RS middle unit} 3340 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3720 1500 0 0 {name=R36 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3720 1470 0 1 {name=l379 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 3720 1530 0 1 {name=l380 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 3700 1500 0 0 {name=l381 sig_type=std_logic lab=vss}
-T {RS middle unit} 3660 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 1500 0 0 {name=R37 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4040 1470 0 1 {name=l382 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 4040 1530 0 1 {name=l383 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 4020 1500 0 0 {name=l384 sig_type=std_logic lab=vss}
-T {RS middle unit} 3980 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4360 1500 0 0 {name=R38 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4360 1470 0 1 {name=l385 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 4360 1530 0 1 {name=l386 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 4340 1500 0 0 {name=l387 sig_type=std_logic lab=vss}
-T {RS middle unit} 4300 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4680 1500 0 0 {name=R39 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4680 1470 0 1 {name=l388 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 4680 1530 0 1 {name=l389 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 4660 1500 0 0 {name=l390 sig_type=std_logic lab=vss}
-T {RS end unit} 4620 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1800 0 0 {name=R40 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 1770 0 1 {name=l391 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 200 1830 0 1 {name=l392 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 180 1800 0 0 {name=l393 sig_type=std_logic lab=vss}
-T {RS end unit} 140 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 1800 0 0 {name=R41 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 1770 0 1 {name=l394 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 520 1830 0 1 {name=l395 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 500 1800 0 0 {name=l396 sig_type=std_logic lab=vss}
-T {RS end unit} 460 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1800 0 0 {name=R42 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1770 0 1 {name=l397 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 840 1830 0 1 {name=l398 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 820 1800 0 0 {name=l399 sig_type=std_logic lab=vss}
-T {RS end unit} 780 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1160 1800 0 0 {name=R43 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1160 1770 0 1 {name=l400 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 1160 1830 0 1 {name=l401 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1140 1800 0 0 {name=l402 sig_type=std_logic lab=vss}
-T {RS end unit} 1100 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1480 1800 0 0 {name=R44 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1480 1770 0 1 {name=l403 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 1480 1830 0 1 {name=l404 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1460 1800 0 0 {name=l405 sig_type=std_logic lab=vss}
-T {RS end unit} 1420 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1800 0 0 {name=R45 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 1770 0 1 {name=l406 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 1800 1830 0 1 {name=l407 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 1780 1800 0 0 {name=l408 sig_type=std_logic lab=vss}
-T {RS end unit} 1740 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2120 1800 0 0 {name=R46 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2120 1770 0 1 {name=l409 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 2120 1830 0 1 {name=l410 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2100 1800 0 0 {name=l411 sig_type=std_logic lab=vss}
-T {RS end unit} 2060 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2440 1800 0 0 {name=R47 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2440 1770 0 1 {name=l412 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 2440 1830 0 1 {name=l413 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2420 1800 0 0 {name=l414 sig_type=std_logic lab=vss}
-T {RS end unit} 2380 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2760 1800 0 0 {name=R48 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2760 1770 0 1 {name=l415 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 2760 1830 0 1 {name=l416 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 2740 1800 0 0 {name=l417 sig_type=std_logic lab=vss}
-T {RS end unit} 2700 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3080 1800 0 0 {name=R49 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3080 1770 0 1 {name=l418 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 3080 1830 0 1 {name=l419 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 3060 1800 0 0 {name=l420 sig_type=std_logic lab=vss}
-T {RS end unit} 3020 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3400 1800 0 0 {name=R50 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3400 1770 0 1 {name=l421 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 3400 1830 0 1 {name=l422 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 3380 1800 0 0 {name=l423 sig_type=std_logic lab=vss}
-T {RS end unit} 3340 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3720 1800 0 0 {name=R51 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3720 1770 0 1 {name=l424 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 3720 1830 0 1 {name=l425 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 3700 1800 0 0 {name=l426 sig_type=std_logic lab=vss}
-T {RS end unit} 3660 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4040 1800 0 0 {name=R52 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4040 1770 0 1 {name=l427 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 4040 1830 0 1 {name=l428 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 4020 1800 0 0 {name=l429 sig_type=std_logic lab=vss}
-T {RS end unit} 3980 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4360 1800 0 0 {name=R53 W=2 L=11.82 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4360 1770 0 1 {name=l430 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 4360 1830 0 1 {name=l431 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 4340 1800 0 0 {name=l432 sig_type=std_logic lab=vss}
-T {RS end unit} 4300 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2300 0 0 {name=M9 W=400 L=0.5 nf=20 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
-C {devices/lab_pin.sym} 220 2270 0 1 {name=l501 sig_type=std_logic lab=ma}
-C {devices/lab_pin.sym} 180 2300 0 0 {name=l502 sig_type=std_logic lab=gh}
-C {devices/lab_pin.sym} 220 2330 0 1 {name=l503 sig_type=std_logic lab=mb}
-C {devices/lab_pin.sym} 220 2300 0 1 {name=l504 sig_type=std_logic lab=mc}
-T {gain switch: body on the middle centre tap in its own p-well, so Vsb is near zero} 140 2350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 2300 0 0 {name=C6 value=0.1p m=1}
-C {devices/lab_pin.sym} 520 2270 0 1 {name=l505 sig_type=std_logic lab=mc}
-C {devices/lab_pin.sym} 520 2330 0 1 {name=l506 sig_type=std_logic lab=vdd}
-T {M9 p-well junction, estimate} 460 2350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1800 0 0 {name=R26 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 1770 0 1 {name=l349 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 200 1830 0 1 {name=l350 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l351 sig_type=std_logic lab=vss}
+T {RS middle unit} 140 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1800 0 0 {name=R27 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 1770 0 1 {name=l352 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 520 1830 0 1 {name=l353 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 500 1800 0 0 {name=l354 sig_type=std_logic lab=vss}
+T {RS middle unit} 460 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1800 0 0 {name=R28 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1770 0 1 {name=l355 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 840 1830 0 1 {name=l356 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 820 1800 0 0 {name=l357 sig_type=std_logic lab=vss}
+T {RS middle unit} 780 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 1800 0 0 {name=R29 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 1770 0 1 {name=l358 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 1160 1830 0 1 {name=l359 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1140 1800 0 0 {name=l360 sig_type=std_logic lab=vss}
+T {RS middle unit} 1100 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 1800 0 0 {name=R30 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 1770 0 1 {name=l361 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 1480 1830 0 1 {name=l362 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1460 1800 0 0 {name=l363 sig_type=std_logic lab=vss}
+T {RS middle unit} 1420 1850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2100 0 0 {name=R31 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 2070 0 1 {name=l364 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 200 2130 0 1 {name=l365 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 180 2100 0 0 {name=l366 sig_type=std_logic lab=vss}
+T {RS end unit, matched to R10 to R20} 140 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 2100 0 0 {name=R32 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 520 2070 0 1 {name=l367 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 520 2130 0 1 {name=l368 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 500 2100 0 0 {name=l369 sig_type=std_logic lab=vss}
+T {RS end unit} 460 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 2100 0 0 {name=R33 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 2070 0 1 {name=l370 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 840 2130 0 1 {name=l371 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 820 2100 0 0 {name=l372 sig_type=std_logic lab=vss}
+T {RS end unit} 780 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1160 2100 0 0 {name=R34 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1160 2070 0 1 {name=l373 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1160 2130 0 1 {name=l374 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1140 2100 0 0 {name=l375 sig_type=std_logic lab=vss}
+T {RS end unit} 1100 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1480 2100 0 0 {name=R35 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 2070 0 1 {name=l376 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1480 2130 0 1 {name=l377 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1460 2100 0 0 {name=l378 sig_type=std_logic lab=vss}
+T {RS end unit} 1420 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2100 0 0 {name=R36 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2070 0 1 {name=l379 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 1800 2130 0 1 {name=l380 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1780 2100 0 0 {name=l381 sig_type=std_logic lab=vss}
+T {RS end unit} 1740 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2120 2100 0 0 {name=R37 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2120 2070 0 1 {name=l382 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 2120 2130 0 1 {name=l383 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2100 2100 0 0 {name=l384 sig_type=std_logic lab=vss}
+T {RS end unit} 2060 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2440 2100 0 0 {name=R38 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2440 2070 0 1 {name=l385 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 2440 2130 0 1 {name=l386 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2420 2100 0 0 {name=l387 sig_type=std_logic lab=vss}
+T {RS end unit} 2380 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2760 2100 0 0 {name=R39 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2760 2070 0 1 {name=l388 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 2760 2130 0 1 {name=l389 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2740 2100 0 0 {name=l390 sig_type=std_logic lab=vss}
+T {RS end unit} 2700 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3080 2100 0 0 {name=R40 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3080 2070 0 1 {name=l391 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 3080 2130 0 1 {name=l392 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 3060 2100 0 0 {name=l393 sig_type=std_logic lab=vss}
+T {RS end unit} 3020 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3400 2100 0 0 {name=R41 W=2 L=8.17 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3400 2070 0 1 {name=l394 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 3400 2130 0 1 {name=l395 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 3380 2100 0 0 {name=l396 sig_type=std_logic lab=vss}
+T {RS end unit} 3340 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 2600 0 0 {name=M9 W=500 L=0.5 nf=25 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1}
+C {devices/lab_pin.sym} 220 2570 0 1 {name=l501 sig_type=std_logic lab=ma}
+C {devices/lab_pin.sym} 180 2600 0 0 {name=l502 sig_type=std_logic lab=gh}
+C {devices/lab_pin.sym} 220 2630 0 1 {name=l503 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 220 2600 0 1 {name=l504 sig_type=std_logic lab=mc}
+T {gain switch, 500/0.5 for an on-resistance of 2.4 to 2.6% of the 20 dB degeneration at every corner;
+body on the centre tap mc in its own p-well, so Vsb is near zero} 140 2650 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 2600 0 0 {name=C6 value=0.4p m=1}
+C {devices/lab_pin.sym} 520 2570 0 1 {name=l505 sig_type=std_logic lab=mc}
+C {devices/lab_pin.sym} 520 2630 0 1 {name=l506 sig_type=std_logic lab=vdd}
+T {M9 p-well junction, estimate scaled by width from the follower's C5} 460 2650 0 0 0.2 0.2 {}

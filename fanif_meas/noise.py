@@ -20,14 +20,18 @@ RESISTOR_PART = re.compile(r"onoise_r\.xdut\.\w+\.x\w+\.r(head|body)_(thermal|1o
 # run's own netlist gives them. The other blocks keep their schematic names.
 GROUPS = {
     ("xamp", "m1"): "amp_pair", ("xamp", "m2"): "amp_pair",
-    ("xamp", "r1"): "amp_degeneration", ("xamp", "r2"): "amp_degeneration", ("xamp", "r3"): "amp_degeneration",
+    ("xamp", "m9"): "gain_switch",
     ("xamp", "r4"): "amp_loads", ("xamp", "r5"): "amp_loads", ("xamp", "r6"): "amp_loads", ("xamp", "r7"): "amp_loads",
     ("xamp", "m3"): "tails", ("xamp", "m4"): "tails",
     ("xamp", "m7"): "follower", ("xamp", "m8"): "follower",
     ("xamp", "r8"): "bias_filters", ("xamp", "r9"): "bias_filters",
 }
 BY_INSTANCE = {"xbias": "bias", "xinj": "injector",
-               "xctrl": "control", "xlssel": "control", "xlslb": "control", "xlshb": "control"}
+               "xctrl": "control", "xlssel": "control", "xlslb": "control", "xlshb": "control",
+               "xlsg": "control"}
+# RS of fanif_amp is a row of equal units numbered from R10 on
+DEGENERATION = re.compile(r"r(\d+)")
+FIRST_DEGENERATION_UNIT = 10
 SELECTOR = "fanif_selector"
 SELECTOR_LENGTHS = {0.7: "cg_pairs", 1.0: "sinks", 4.0: "switches"}
 LENGTH = re.compile(r"\sl\s*=\s*'?([0-9.eE+-]+)'?(?=\s|$)", re.IGNORECASE)
@@ -93,6 +97,9 @@ def group(instance, device, kinds):
         raise MeasurementError(f"noise contributor xsel.{device} is not in the selector's netlist")
     if (instance, device) in GROUPS:
         return GROUPS[instance, device]
+    unit = DEGENERATION.fullmatch(device)
+    if instance == "xamp" and unit and int(unit[1]) >= FIRST_DEGENERATION_UNIT:
+        return "amp_degeneration"
     if instance in BY_INSTANCE:
         return BY_INSTANCE[instance]
     raise MeasurementError(f"noise contributor {instance}.{device} belongs to no group")
@@ -130,29 +137,32 @@ def read(path):
     return devices, totals
 
 
-def report(band, devices, totals, kinds):
-    """Lines 'name = value' in nV/rtHz referred to the differential source, the figure last."""
+def report(band, devices, totals, kinds, setting=""):
+    """Lines 'name = value' in nV/rtHz referred to the differential source, the figure last.
+    setting is "" for 14 dB and "20" for 20 dB, and follows the band or the figure's stem."""
     # Each bench source drives half of the differential source voltage.
     scale = 2e9 * math.sqrt(totals["inoise_spectrum"] / totals["onoise_spectrum"])
+    prefix = band + setting
     groups, lines = {}, []
     for (instance, device), power in sorted(devices.items()):
         name = group(instance, device, kinds)
         groups[name] = groups.get(name, 0.0) + power
-        lines.append(f"{band}_{instance}_{device}_nv = {scale * math.sqrt(power):.4g}")
-    lines += [f"{band}_{name}_nv = {scale * math.sqrt(power):.4g}" for name, power in sorted(groups.items())]
+        lines.append(f"{prefix}_{instance}_{device}_nv = {scale * math.sqrt(power):.4g}")
+    lines += [f"{prefix}_{name}_nv = {scale * math.sqrt(power):.4g}" for name, power in sorted(groups.items())]
     (instance, device), power = max(devices.items(), key=lambda item: item[1])
-    lines.append(f"{band}_worst_{instance}_{device}_nv = {scale * math.sqrt(power):.4g}")
+    lines.append(f"{prefix}_worst_{instance}_{device}_nv = {scale * math.sqrt(power):.4g}")
     name, power = max(groups.items(), key=lambda item: item[1])
-    lines.append(f"{band}_worst_group_{name}_nv = {scale * math.sqrt(power):.4g}")
-    lines.append(f"vn_{band}_nv = {2e9 * math.sqrt(totals['inoise_spectrum']):.5g}")
+    lines.append(f"{prefix}_worst_group_{name}_nv = {scale * math.sqrt(power):.4g}")
+    lines.append(f"vn{setting}_{band}_nv = {2e9 * math.sqrt(totals['inoise_spectrum']):.5g}")
     return lines
 
 
 def main():
     folder = run_folder("noise")
     kinds = selector_kinds(folder / "cells.spice")
-    for band in ("lb", "hb"):
-        print("\n".join(report(band, *read(folder / f"contributors_{band}.txt"), kinds)))
+    for setting in ("", "20"):
+        for band in ("lb", "hb"):
+            print("\n".join(report(band, *read(folder / f"contributors{setting}_{band}.txt"), kinds, setting)))
 
 
 if __name__ == "__main__":

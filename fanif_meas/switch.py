@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# switch.py : gain, old-band tone and settling around band changes
+# switch.py : gain, old-band tone and settling around band and gain changes
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -16,17 +16,25 @@ OLD_AT = (100e-9, 200e-9, 500e-9)
 SETTLE_DB = 0.1
 
 
-def edges(time, select):
-    """(time, band selected after it) at each crossing of half the select swing."""
-    threshold = (select.max() + select.min()) / 2
-    high = select > threshold
+def crossings(time, control):
+    """Level at the start, and (time, level after it) at each crossing of half the control swing."""
+    threshold = (control.max() + control.min()) / 2
+    high = control > threshold
     found = []
     for index in np.flatnonzero(high[1:] != high[:-1]):
-        share = (threshold - select[index]) / (select[index + 1] - select[index])
-        found.append((time[index] + share * (time[index + 1] - time[index]), "lb" if high[index + 1] else "hb"))
-    if select.max() - select.min() < 1.0 or not found:
+        share = (threshold - control[index]) / (control[index + 1] - control[index])
+        found.append((time[index] + share * (time[index + 1] - time[index]), bool(high[index + 1])))
+    if control.max() - control.min() < 1.0:
+        found = []
+    return bool(high[0]), found
+
+
+def edges(time, select):
+    """(time, band selected after it) at each crossing of half the select swing."""
+    first, found = crossings(time, select)
+    if not found:
         raise MeasurementError("sel_lb never crosses half its swing")
-    return "lb" if high[0] else "hb", found
+    return "lb" if first else "hb", [(edge, "lb" if high else "hb") for edge, high in found]
 
 
 def amplitude(time, own, band, start, stop):
@@ -69,20 +77,37 @@ def figures(time, own, select):
     return lines
 
 
+def gain_settle(time, own, select, gain):
+    """Settling of the selected tone after the single edge of gain_hi, read as for a band change."""
+    _, changes = crossings(time, gain)
+    if len(changes) != 1:
+        raise MeasurementError(f"gain_hi has {len(changes)} edges, not one")
+    edge, _ = changes[0]
+    first, bands = edges(time, select)
+    band = first
+    for change, selected in bands:
+        if change < edge:
+            band = selected
+    stop = min([change for change, _ in bands if change > edge] + [time[-1]])
+    return [f"gain_settle_ns = {settle(time, own, edge, band, stop) * 1e9:.4g}"]
+
+
 def contributions(folder):
-    """Time, each band's own part of the output (all tones less that band's tone off) and sel_lb."""
-    both = read_table(folder / "switch_both", ["time", "v(out)", "v(sel_lb)"])
+    """Time, each band's own part of the output (all tones less that band's tone off), sel_lb
+    and gain_hi."""
+    both = read_table(folder / "switch_both", ["time", "v(out)", "v(sel_lb)", "v(gain_hi)"])
     time = both["time"]
     own = {}
     for band in TONES:
         other = read_table(folder / f"switch_no_{band}", ["time", "v(out)"])
         own[band] = both["v(out)"] - np.interp(time, other["time"], other["v(out)"])
-    return time, own, both["v(sel_lb)"]
+    return time, own, both["v(sel_lb)"], both["v(gain_hi)"]
 
 
 def main():
     folder = run_folder("switch")
-    print("\n".join(figures(*contributions(folder))))
+    time, own, select, gain = contributions(folder)
+    print("\n".join(figures(time, own, select) + gain_settle(time, own, select, gain)))
 
 
 if __name__ == "__main__":

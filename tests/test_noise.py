@@ -98,3 +98,40 @@ def test_unknown_instance_fails(tmp_path):
 def test_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         read(tmp_path / "none.txt")
+
+
+# ----------------------------------------------------------------------------
+# Degeneration units, gain switch and 20 dB names
+# ----------------------------------------------------------------------------
+def test_degeneration_units_and_gain_switch():
+    result = figures(CASES / "contributors_amp.txt")
+    # R10 (head and body) and R41 are RS units, R4 an RD unit, xlsg the gain_hi level shifter
+    assert result["lb_amp_degeneration_nv"] == pytest.approx(0.4e9 * math.sqrt(4e-18), rel=1e-3)
+    assert result["lb_amp_loads_nv"] == pytest.approx(0.4e9 * math.sqrt(3e-18), rel=1e-3)
+    assert result["lb_gain_switch_nv"] == pytest.approx(0.4e9 * math.sqrt(6e-18), rel=1e-3)
+    assert result["lb_control_nv"] == pytest.approx(0.4e9 * math.sqrt(1e-18), rel=1e-3)
+    assert result["vn_lb_nv"] == pytest.approx(2.0)
+
+
+def test_twenty_db_names():
+    lines = report("hb", *read(CASES / "contributors_amp.txt"), selector_kinds(CASES / "cells_small.spice"), "20")
+    names = [line.split("=")[0].strip() for line in lines]
+    assert names[-1] == "vn20_hb_nv"
+    assert "hb20_gain_switch_nv" in names and "hb20_xamp_m9_nv" in names
+    assert not any(name.startswith("hb_") or name == "vn_hb_nv" for name in names)
+
+
+def test_negative_gain_switch_refused(tmp_path):
+    text = (CASES / "contributors_amp.txt").read_text()
+    text = text.replace("xm9.msky130_fd_pr__nfet_g5v0d10v5 = 6.0", "xm9.msky130_fd_pr__nfet_g5v0d10v5 = -6.0")
+    (tmp_path / "case.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        read(tmp_path / "case.txt")
+
+
+@pytest.mark.parametrize("device", ["xr3", "xr1"])
+def test_amplifier_resistor_below_the_units_fails(tmp_path, device):
+    text = (CASES / "contributors_amp.txt").read_text().replace("xamp.xr41.", f"xamp.{device}.")
+    (tmp_path / "case.txt").write_text(text)
+    with pytest.raises(MeasurementError):
+        figures(tmp_path / "case.txt")
