@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 PNG      := doc/fanif_selector_layout.png
 
-.PHONY: all netlists layout layout-png plots check test signoff pending crossed clean clean-netlists
+.PHONY: all netlists layout layout-png plots check test signoff pending crossed hd3_20 clean clean-netlists
 
 all: netlists
 	signoff sim signoff/fanif.toml switch --corner tt
@@ -124,6 +124,18 @@ $(CROSSED)/%.done:
 	  signoff sim $(CROSSED)/crossed.toml $(*D) --samples 0 --corner $(*F) -j 1 \
 	    --out $(CROSSED)/$* > $(CROSSED)/$*.log 2>&1; status=$$?; \
 	  echo "== $*: signoff sim exit $$status, $$(( $$(date +%s) - start )) s"; touch $@
+
+# ----------------------------------------------------------------------------
+# HD3 in the 20 dB setting
+# ----------------------------------------------------------------------------
+# The hd3 bench at the five locked corners with gain_hi high, outside CI. The
+# hd3 stretch row's table then holds the 20 dB setting, and the run folders
+# hold the stage figures. JOBS sets the runs at a time.
+HD3_20 := build/hd3_20
+
+hd3_20: netlists layout
+	@rm -rf $(HD3_20); mkdir -p $(HD3_20)
+	signoff sim signoff/fanif.toml hd3 --samples 0 --at gain=1 -j $(JOBS) --out $(HD3_20)
 
 clean-netlists:
 	rm -rf build/netlist

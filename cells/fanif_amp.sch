@@ -8,7 +8,7 @@ T {--------------------------------------------
 fanif_amp.sch : Degenerated pair and ADC follower
 --------------------------------------------} -400 -520 0 0 0.4 0.4 {}
 T {M1, M2 and the follower M7 each sit in an isolated p-well with the body on the source,} -400 -400 0 0 0.25 0.25 {}
-T {so the gain does not move with the supply through body effect. C3 to C5 are estimates} -400 -370 0 0 0.25 0.25 {}
+T {so the gain does not move with the supply through body effect. C3 to C6 are estimates} -400 -370 0 0 0.25 0.25 {}
 T {of the p-well to deep n-well junctions, drawn as ideal capacitors because the PDK's} -400 -340 0 0 0.25 0.25 {}
 T {well diode subcircuits break the MOS currents in ngspice (see the design notes).} -400 -310 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}

@@ -139,7 +139,8 @@ def read(path):
 
 def report(band, devices, totals, kinds, setting=""):
     """Lines 'name = value' in nV/rtHz referred to the differential source, the figure last.
-    setting is "" for 14 dB and "20" for 20 dB, and follows the band or the figure's stem."""
+    setting is empty for 14 dB and "20" for 20 dB. It follows the band in the contributors'
+    names and the stem of the figure (vn20_lb_nv)."""
     # Each bench source drives half of the differential source voltage.
     scale = 2e9 * math.sqrt(totals["inoise_spectrum"] / totals["onoise_spectrum"])
     prefix = band + setting
