@@ -270,7 +270,7 @@ C {devices/lab_pin.sym} 220 2570 0 1 {name=l501 sig_type=std_logic lab=ma}
 C {devices/lab_pin.sym} 180 2600 0 0 {name=l502 sig_type=std_logic lab=gh}
 C {devices/lab_pin.sym} 220 2630 0 1 {name=l503 sig_type=std_logic lab=mb}
 C {devices/lab_pin.sym} 220 2600 0 1 {name=l504 sig_type=std_logic lab=mc}
-T {gain switch, 500/0.5 for an on-resistance of 2.4 to 2.6% of the 20 dB degeneration at every corner;
+T {gain switch, 500/0.5 for an on-resistance of 2.4 to 2.5% of the 20 dB degeneration at the five corners;
 body on the centre tap mc in its own p-well, so Vsb is near zero} 140 2650 0 0 0.2 0.2 {}
 C {devices/capa.sym} 520 2600 0 0 {name=C6 value=0.4p m=1}
 C {devices/lab_pin.sym} 520 2570 0 1 {name=l505 sig_type=std_logic lab=mc}
