@@ -39,17 +39,15 @@ module fanif_seq (
   localparam int ISO_SHIFT    = 8;
 
   // Gain windows as I^2 + Q^2 over GAIN_SAMPLES, (5280 * A)^2 for a tone of
-  // A LSB peak. Test-mode gain 12.80 to 15.04 dB (five corners and 0.3 dB
-  // for mismatch) with the injector ratio 0.01021 gives 2.85 to 3.69 LSB, and
-  // each side keeps 0.29 LSB of margin, twenty times the accumulation's noise.
-  localparam logic [32:0] GAIN_LO   = 33'd182_704_000;    // (5280 * 2.56)^2
-  localparam logic [32:0] GAIN_HI   = 33'd441_605_000;    // (5280 * 3.98)^2
-
-  // The 20 dB window is provisional. It is the 14 dB window doubled in
-  // amplitude (6 dB up) and must be replaced by the figures of the corner
-  // runs in the 20 dB setting.
-  localparam logic [32:0] GAIN20_LO = 33'd730_816_000;    // (5280 * 5.12)^2
-  localparam logic [32:0] GAIN20_HI = 33'd1_766_420_000;  // (5280 * 7.96)^2
+  // A LSB peak. Over the five corners the test-mode gain reads 13.24 to
+  // 15.11 dB at 14 dB and 19.03 to 21.27 dB at 20 dB (testmode testbench,
+  // extracted selector). With 0.3 dB each side for mismatch and the injector
+  // ratio 0.01021 that gives 2.90 to 3.85 LSB and 5.65 to 7.83 LSB, and each
+  // side keeps 0.07 LSB of margin, five times the accumulation's noise.
+  localparam logic [32:0] GAIN_LO   = 33'd223_275_318;    // (5280 * 2.83)^2
+  localparam logic [32:0] GAIN_HI   = 33'd428_390_646;    // (5280 * 3.92)^2
+  localparam logic [32:0] GAIN20_LO = 33'd864_924_572;    // (5280 * 5.57)^2
+  localparam logic [32:0] GAIN20_HI = 33'd1_739_890_944;  // (5280 * 7.90)^2
 
   // Gain ratio window, 6 +- 0.5 dB. The 20 dB power times 1024 must lie
   // between the 14 dB power times these (10^0.55 and 10^0.65 times 1024, so
@@ -59,9 +57,9 @@ module fanif_seq (
   localparam logic [12:0] RATIO_HI    = 13'd4574;
   localparam int          RATIO_SHIFT = 14;
 
-  // Output DC window as a sum of DC_SAMPLES codes. The level spans 0.985 V
-  // (ss_hot) to 3.25 V (ff_cold) over corners and 20 mismatch samples, mean
-  // codes 124 to 704, and the window adds 24 and 26 codes of margin.
+  // Output DC window as a sum of DC_SAMPLES codes. The level spans 0.945 V
+  // (ss_hot) to 3.17 V (ff_cold) over corners and 20 mismatch samples, mean
+  // codes 113 to 685, and the window adds 13 and 45 codes of margin.
   localparam logic [32:0] DC_LO     = 33'(100 * DC_SAMPLES);
   localparam logic [32:0] DC_HI     = 33'(730 * DC_SAMPLES);
 
