@@ -72,7 +72,7 @@ RUN_DIR ?= build/signoff/fanif
 RUN     ?= the sign-off run in $(RUN_DIR)
 
 datasheet:
-	$(PYTHON) scripts/datasheet_tables.py $(RUN_DIR)/spec/values.csv doc/datasheet_tables.rst --run "$(RUN)"
+	$(PYTHON) scripts/datasheet_tables.py $(RUN_DIR)/spec/values.csv doc/tables --run "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

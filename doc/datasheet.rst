@@ -22,7 +22,9 @@ analog supply and a 1.8 V logic supply over -40 to 85 C.
 Each band enters a common-gate differential pair whose two sources have their
 own NMOS current sinks. Both pairs share one pair of res_high_po loads. A
 source-degenerated pair converts the shared drains to one output, and a source
-follower in an isolated p-well drives the ADC. The sinks and tails are biased
+follower in an isolated p-well drives the ADC. The gain is set in the pair's
+degeneration RS, whose middle units a 5 V NMOS switch shunts in the 20 dB
+setting. The sinks and tails are biased
 from a constant-gm core whose resistor is the loads' res_high_po unit, so the
 gain is set by resistor ratios to first order. The bench current ibias starts
 the core and sets the follower current and the cascode biases.
@@ -35,7 +37,8 @@ the core and sets the follower current and the cascode biases.
                     ^    ^
     test_in --> injector: R + MIM into the n leg of each pair, switched at the pair end
     sel_lb, test_en (vddl) --> decode, injector latch --> level shifters --> switches
-    ibias (20 uA) --> constant-gm core, cascoded mirrors --> vbn, vcg, vsrc, vtail, vfol
+    gain_hi (vddl) --> level shifter --> switch across the middle units of RS
+    ibias (20 uA) --> constant-gm core, ibias mirrors, buffers --> vbn, vcg, vsrc, vtail, vfol
 
 2. Pins
 =======
@@ -53,6 +56,7 @@ inhb_p, inhb_n input     AC coupled                  High-band IF input, 200 ohm
 sel_lb         input     vddl logic                  High selects the low band
 test_en        input     vddl logic                  High connects the injector of the latched band
 test_in        input     0 V DC, 0.3 V peak at most  Tester stimulus
+gain_hi        input     vddl logic                  High selects 20 dB, low 14 dB
 ibias          input     20 uA into the pin          Bias reference current
 out            output    follows vdd, untrimmed      Single-ended output to the ADC
 ============== ========= =========================== ==========================================
@@ -78,57 +82,46 @@ Control edges         1 ns, from vddl through 50 ohm
 4. Electrical characteristics
 =============================
 
-The figures below come from one ``make check`` of revision 8936720
-(``signoff run signoff/fanif.toml``, 2026-12-20, 8 cores, 942 s). In every bench the selector is
-its extracted layout (device and wiring capacitance, no resistance) and the
-other leaves are their xschem schematics with junction areas. Minimum and
-maximum are taken over the five locked corners (tt at 5.0 V and 27 C; ss at
-3.0 V, -40 and 85 C, high resistors and capacitors; ff at 5.0 V, 85 and
--40 C, low resistors and capacitors) and both bands, and typical is tt.
-Mismatch is not included unless the conditions say so.
+The figures below come from the clean-clone run of .ci/run on revision
+@RUN@ (``signoff run signoff/fanif.toml``, @DATE@, 8 cores), and the tables
+are written from that run's values by ``make datasheet``. In every testbench
+the selector is its extracted layout (device and wiring capacitance, no
+resistance) and the other leaves are their xschem schematics with junction
+areas. Minimum and maximum are taken over the five locked corners (tt at
+5.0 V and 27 C; ss at 3.0 V, -40 and 85 C, high resistors and capacitors; ff
+at 5.0 V, 85 and -40 C, low resistors and capacitors) and both bands, and
+typical is the low band at tt. Mismatch is not included unless the
+conditions say so.
 
 The characteristics are given in the table below. Limits are the
-specification's, and rows marked stretch are goals that are not yet met.
+specification's or, for the 20 dB setting, the bias and the loops, the
+project's own. Rows marked stretch are goals.
 
-========================================== =========================== ===== ===== ===== ======= ============
-Parameter                                  Conditions                  Min   Typ   Max   Unit    Limit
-========================================== =========================== ===== ===== ===== ======= ============
-Gain, either band                          50 MHz                      13.15 14.01 14.39 dB      12 to 16
-Gain, 20 mismatch samples                  50 MHz, ss_cold and ff_hot  13.04       14.60 dB      12 to 16
-Deviation from the 50 MHz gain             10 to 100 MHz               0.26  0.34  0.43  dB      1 at most
-Off-channel rejection                      50 MHz                      59.25 60.45 61.81 dB      40 at least
-Input-referred noise, amplifier alone      50 MHz                      2.87  3.26  3.65  nV/rtHz 6 at most
-Output swing at 1 dB compression           20 MHz, 3.0 V, ss           1.11        1.26  Vpp     0.8 at least
-Output at the 1 dB compressed input level  20 MHz, ss_cold, 20 samples 0.848       0.861 Vpp     0.8 at least
-HD3 at 1 Vpp output (stretch)              20 MHz, 5.0 V               -37.5 -37.5 -33.1 dBc     -50 at most
-Test-mode gain error                       20 MHz                      0.037 0.144 0.251 dB      1.5 at most
-Test-mode band difference error            20 MHz                            1e-6  1e-4  dB      0.3 at most
-Test-mode band difference error            20 MHz, tt, 10 samples      0.002       0.036 dB      0.3 at most
-Tester isolation steps                     20 MHz                      56.2  61.3  67.4  dB      40 at least
-Gain error after a band switch, from 14 dB 3.0 and 5.0 V               0.13  0.13  0.90  dB      2 at most
-Band switch-over to 0.1 dB (stretch)                                   220   260   325   ns      200 at most
-Old band's tone against the new band's     100 to 500 ns after edge                -64.1 dB
-Power-up settling, either supply first                                 0.35  0.55  1.26  us      5 at most
-Supply current                             5.0 V, 27 C, tt                   8.56        mA      15 at most
-Output DC level                            20 samples, section 8       0.985 3.03  3.25  V
-Sink mirror ratio                                                      10.04 10.09 10.15         9.7 to 10.3
-========================================== =========================== ===== ===== ===== ======= ============
+.. include:: tables/characteristics.rst
 
-Gain, flatness and noise are equal in both bands to within 0.01 dB. The
-high band's rejection is 0.3 to 0.4 dB below the low band's. The test-mode gain error is the magnitude of test-mode gain minus
-mission gain. The tester isolation steps are those of section 7, run on the
+The test-mode gain error is the magnitude of test-mode gain minus mission
+gain. The tester isolation steps are those of section 7, run on the
 transistors with the injector latched on one band and the other band
-selected. The HD3 and switch-over goals are missed. At 1 Vpp the
-degenerated pair swings a large share of its tail current, which sets HD3,
-and the new band settles with the vcg and vbn lines after they give charge
-to the gate lines.
+selected. HD3 is a stretch goal that is missed in both settings, because the
+degenerated pair leaves saturation at the peak of a 1 Vpp output (fanif
+design notes, sections 26 and 29).
+
+4.1 The 20 dB setting by corner
+-------------------------------
+
+The rows of the 20 dB setting at each corner of the same run are given in
+the table below. The step is the 20 dB gain less the 14 dB gain at 50 MHz
+in one run of the ac testbench. swing20 holds at 3.0 V on the slow corners
+only, as the 14 dB swing row does.
+
+.. include:: tables/gain20.rst
 
 5. Typical characteristics
 ==========================
 
 The curves below come from ``make plots`` on the same revision, without
-mismatch. Gain against frequency was taken by the ac testbench at each
-corner.
+mismatch. Gain against frequency in both settings was taken by the ac
+testbench at each corner, the 14 dB curves below the 20 dB ones.
 
 .. image:: fanif_gain.png
 
@@ -163,6 +156,13 @@ settles to 0.1 dB within the switch-over times of section 4. After
 power-up the selected band is within 0.5 dB of its AC gain in the power-up
 time of section 4, whichever supply comes first.
 
+gain_hi high selects 20 dB and gain_hi low 14 dB. The switch across the
+middle units of RS carries only the differential signal current, and the
+tails and bias lines do not move on a gain change, so the new gain settles
+with the signal path alone, within the gain-change time of section 4 (switch
+testbench, gain_hi falling with a 1 ns edge and a 20 MHz tone on the low
+band).
+
 7. Test mode and production test
 ================================
 
@@ -182,8 +182,9 @@ nominal injector ratio, with the IF sources at zero. The nominal ratio is
 capacitor (100 - j15.9 ohm) and Zinj the typical injector path (three
 res_high_po units and a 1.07 pF MIM, 6579 - j7415 ohm at 27 C, from an AC run
 of that path alone on the schematic devices at tt, design notes section 16),
-so the ratio is 0.01021 (-39.82 dB). The test-mode gain predicts the mission gain within
-the figure of section 4.
+so the ratio is 0.01021 (-39.82 dB). The same nominal ratio holds in the 20 dB
+setting, and the test-mode gain predicts the mission gain within the figures
+of section 4 in either setting.
 
 7.2 Tester procedure
 --------------------
@@ -203,53 +204,66 @@ start        input     1      High for one cycle or more starts the sequence
 adc_code     input     10     ADC code, sampled on the rising edge of clk
 sel_lb       output    1      To sel_lb of the IP
 test_en      output    1      To test_en of the IP
+gain_hi      output    1      To gain_hi of the IP, high in the 20 dB step only
 stim_en      output    1      Enables the tester's tone
 busy         output    1      High while the sequence runs
 done         output    1      High after the last step, until the next start
 pass         output    1      High with done when every step passed
-step_pass    output    5      One pass bit a step, in the order of the table below
-step_code    output    10     Two bits a step: 0 pass, 1 below, 2 above, 3 code at a rail
+step_pass    output    7      One pass bit a step, in the order of the table below
+step_code    output    14     Two bits a step: 0 pass, 1 below, 2 above, 3 code at a rail
 ============ ========= ====== ===================================================
 
-The steps run in the order below. Before each step test_en is taken low,
-sel_lb is set to the band to be latched and test_en is raised again, each
-move followed by 64 cycles (0.8 us). An isolation step then moves sel_lb to
-the other band. Every step waits 256 cycles (3.2 us, ten times the slowest
-switch-over) before it accumulates. I and Q are summed from the samples at
-a quarter of the clock, and the step compares I^2 + Q^2 with its window.
+The steps run in the order below, and a seventh result, the gain-step
+check, compares the two low-band gain steps after them. Before each step test_en is taken low
+and gain_hi set for the step, sel_lb is set to the band to be latched and
+test_en is raised again, each move followed by 64 cycles (0.8 us). An
+isolation step then moves sel_lb to the other band. Every step waits 256
+cycles (3.2 us, ten times the slowest switch-over) before it accumulates. I
+and Q are summed from the samples at a quarter of the clock, and the step
+compares I^2 + Q^2 with its window.
 
-============= ============== ============ ========= ===============================================
-Step          Latched band   Selected     Samples   Passes when
-============= ============== ============ ========= ===============================================
-LB gain       low            low          660       tone of 2.56 to 3.98 codes peak
-HB gain       high           high         660       tone of 2.56 to 3.98 codes peak
-LB isolation  low            high         66,000    tone at least 40 dB below the LB gain step's
-HB isolation  high           low          66,000    tone at least 40 dB below the HB gain step's
-Output DC     none (off)     low          1,024     mean code 100 to 730 (0.89 to 3.35 V)
-============= ============== ============ ========= ===============================================
+============= ============== ============ ======= ========= ===============================================
+Step          Latched band   Selected     Gain    Samples   Passes when
+============= ============== ============ ======= ========= ===============================================
+LB gain       low            low          14 dB   10,560    tone of 2.83 to 3.92 codes peak
+HB gain       high           high         14 dB   10,560    tone of 2.83 to 3.92 codes peak
+LB isolation  low            high         14 dB   66,000    tone at least 40 dB below the LB gain step's
+HB isolation  high           low          14 dB   66,000    tone at least 40 dB below the HB gain step's
+Output DC     none (off)     low          14 dB   1,024     mean code 100 to 730 (0.89 to 3.35 V)
+LB gain 20 dB low            low          20 dB   10,560    tone of 5.57 to 7.90 codes peak
+============= ============== ============ ======= ========= ===============================================
 
-The gain window holds a test-mode gain of 12.80 to 15.04 dB (13.10 to
-14.74 dB over the five corners without mismatch in the testmode testbench of
-the run of section 4, extracted selector, and 0.3 dB each side for
-mismatch), widened by 0.29 codes each side. That margin is five times the
-noise of a gain step with the converter's 1 LSB rms of dither, by
-calculation. The isolation steps take
-exactly 100 times the gain steps' samples, so a tone 40 dB down gives the
-same I^2 + Q^2 as the gain step. The output-DC window holds the spread of
-section 8 with about 25 codes of margin on either side. A code of 0 or 1023
-in any sample of a step fails that step with code 3. A whole sequence takes
-136,729 cycles (1.71 ms) in the Icarus reset testbench of the run of
-section 4. step_code is valid while done is high. start is
-taken as a level, so a start held high restarts the sequence after done.
+The gain windows hold the test-mode gain over the five corners (13.24 to
+15.11 dB at 14 dB and 19.03 to 21.27 dB at 20 dB in the testmode testbench,
+extracted selector, run of section 4) with 0.3 dB each side for mismatch,
+and 0.07 codes of margin each side. That margin is five times the noise of a
+gain step with the converter's 1 LSB rms of dither, by calculation. The
+gain steps accumulate long enough to resolve the step between them to about
+0.04 dB rms. The gain-step check compares 1024 times the 20 dB power with
+3633 and 4574 times the 14 dB power, which puts its limits at 5.50 and
+6.50 dB. An isolation step compares its I^2 + Q^2 with that of its band's
+gain step, held inside the gain window and shifted right by 8 bits. With
+66,000 samples against 10,560 that is a tone 40 dB lower. The output-DC
+window holds the spread of section 8 with 13 codes of margin below and 45
+above. A code of 0 or 1023 in any sample of a step fails that step with
+code 3, and the gain-step check with code 3 when either of its steps hit a
+rail. A whole sequence takes @CYCLES@ cycles in the Icarus reset testbench.
+step_code is valid while done is high. start is taken as a level, so a
+start held high restarts the sequence after done.
 
 In the seq_bench testbench of the run of section 4, the sequencer was
 checked in ngspice against the model fitted at tt to the extracted selector
-and schematic leaves, with a bench converter that adds seeded Gaussian dither of 1 LSB rms. A good part
-passed every step. Parts with 30 dB of isolation failed both isolation
-steps and parts with 50 dB passed them, each with the output DC on a code
-edge and in mid-code. A part with a dead high band failed the HB gain step,
-a part with sel_lb stuck high failed both isolation steps, and a part with
-its output below the converter's range failed every step with code 3.
+and schematic leaves, with a bench converter that adds seeded Gaussian
+dither of 1 LSB rms. A good part passed every step. Parts with 30 dB of
+isolation failed both isolation steps and parts with 50 dB passed them, each
+with the output DC on a code edge and in mid-code. A part with a dead high
+band failed the HB gain step, a part with sel_lb stuck high failed both
+isolation steps, and a part with its output below the converter's range
+failed every step with code 3. A part whose gain stays at 14 dB failed the
+20 dB step and the gain-step check, and a part whose gain stays at 20 dB
+failed both 14 dB gain steps and the check. Parts with a test-mode step of
+5.3 and 6.7 dB failed the check, low and high, and parts at 5.7 and 6.3 dB
+passed it.
 
 The routed sequencer's timing below comes from the seq_flow testbench of
 the run of section 4. The
@@ -283,17 +297,9 @@ other's.
 
 The table below gives the spread.
 
-================ ============ ========== ============ ============ ============
-Corner           Mean (V)     Sigma (mV) Least (V)    Most (V)     Below vdd (V)
-================ ============ ========== ============ ============ ============
-tt, 5.0 V        3.032        19.5       2.991        3.079        1.92 to 2.01
-ss_cold, 3.0 V   1.343        16.5       1.307        1.380        1.62 to 1.69
-ss_hot, 3.0 V    1.025        18.4       0.985        1.071        1.93 to 2.01
-ff_hot, 5.0 V    2.679        24.2       2.629        2.740        2.26 to 2.37
-ff_cold, 5.0 V   3.206        18.8       3.167        3.250        1.75 to 1.83
-================ ============ ========== ============ ============ ============
+.. include:: tables/output_dc.rst
 
-The level stays at least 0.985 V above vss and 1.62 V below vdd. This
+The level stays at least @DCLOW@ V above vss and @DCHIGH@ V below vdd. This
 assumes an ADC input range of 0.5 V to vdd - 0.5 V, with half of a 0.8 Vpp
 swing on either side of the level (0.9 V from either rail at least).
 
@@ -308,69 +314,48 @@ analyses. Its equations are as follows.
   differential source voltage at its pins. The IF pins are high-impedance,
   so the fitted high-pass corner holds for the 100 ohm legs and 0.5 nF
   capacitors of section 3 only.
+* Each band has a gain and two poles in either setting (gain_lb, fp1_lb and
+  fp2_lb at 14 dB, gain20_lb, fp1_20_lb and fp2_20_lb at 20 dB, and the same
+  for the high band), chosen by a tanh of gain_hi. The high-pass corner is
+  the same in both settings. A pole keeps its 14 dB charge term and scales
+  its conductance, so a gain change moves no charge.
 * The output is vout_dc + vlim tanh(v/vlim), where v is the sum of both
   bands' filtered signals. The tanh is fitted to the worse band's 1 dB point
-  and does not reproduce HD3.
-* A white input noise vn is the larger band's 50 MHz density. The model is
-  silent in transient, as ngspice's devices are.
+  at 14 dB, serves both settings, and does not reproduce HD3.
+* A white input noise vn (vn20 at 20 dB) is the larger band's 50 MHz
+  density. The model is silent in transient, as ngspice's devices are.
 * A deselected band passes its input by rej and a latched injector into
   the deselected pair by iso_lb or iso_hb, each referred to that band's own
   gain.
 * The injector latch is a continuous-time state that follows sel_lb while
   test_en is low and holds while it is high. test_in enters the latched
-  band's equivalent source through kinj_lb or kinj_hb, a real magnitude at
-  20 MHz (the injector's phase is not modelled). With test_en low, test_in
-  leaks to the output by leak_inj.
+  band's equivalent source through kinj_lb or kinj_hb (kinj20_lb or
+  kinj20_hb at 20 dB), a real magnitude at 20 MHz (the injector's phase is
+  not modelled). With test_en low, test_in leaks to the output by leak_inj.
 * A band change settles through a first-order state of time constant tau_sw
   behind a tanh of sel_lb. A share switch_tail of the new band's gain comes
   through that state and the rest at once.
 
-Supply current and the bias pin are not modelled. The model bench fits every
-parameter to transistor runs at its own corner in every sign-off run and
-writes the model card into its run folder. The parameters below were fitted
-in the run of section 4 to the extracted selector and the schematic leaves.
+Supply current and the bias pin are not modelled, and the compression,
+isolation and open-injector leak are fitted at 14 dB only. The model bench
+fits every parameter to transistor runs at its own corner in every sign-off
+run and writes the model card into its run folder. The parameters below
+were fitted in the run of section 4 to the extracted selector and the
+schematic leaves. Two values separated by a slash are the low and the high
+band.
 
-=============================== ========= ========= ========= ========= =========
-Parameter                       tt        ss_cold   ss_hot    ff_hot    ff_cold
-=============================== ========= ========= ========= ========= =========
-gain_lb, gain_hb (V/V)          5.093     5.347     5.212     4.610     4.696
-fhp_lb, fhp_hb (MHz)            1.73      1.64      1.58      1.81      1.88
-fp1 (MHz)                       412       372       321       445       370
-fp2 (MHz)                       412       372       321       445       729
-vlim (V)                        0.999     0.871     0.991     0.898     0.986
-vn (nV/rtHz)                    3.26      2.87      3.59      3.65      2.93
-vout_dc (V)                     3.030     1.342     1.023     2.678     3.204
-rej (dB)                        -60.5     -59.7     -59.3     -61.0     -61.5
-kinj_lb                         0.01039   0.01049   0.01016   0.01007   0.01028
-kinj_hb                         0.01040   0.01051   0.01018   0.01008   0.01028
-iso_lb (dB)                     -65.1     -70.5     -70.2     -59.7     -60.9
-iso_hb (dB)                     -62.9     -65.8     -65.5     -59.0     -60.0
-leak_inj (dB)                   -105.2    -107.6    -98.3     -100.3    -103.1
-tau_sw (ns)                     71.5      77.5      73.7      57.3      61.6
-switch_tail                     0.32      0.60      0.47      0.31      0.27
-=============================== ========= ========= ========= ========= =========
+.. include:: tables/model_parameters.rst
 
-The poles are equal in both bands to within 0.1%. The model's agreement with
-the transistors (extracted selector, schematic leaves) on the same testbench
-decks, in the same run, is given below. Only the 50 MHz
-gain is a row of the specification (0.3 dB at most). The others are printed
-by the model bench beside it.
+The model's agreement with the transistors (extracted selector, schematic
+leaves) on the same testbench decks, in the same run, is given below. Only
+the 50 MHz gain is a row of the specification (0.3 dB at most), taken as the
+worse band of both settings. The others are printed by the model bench
+beside it.
 
-=============================== ========= ========= ========= ========= =========
-Agreement                       tt        ss_cold   ss_hot    ff_hot    ff_cold
-=============================== ========= ========= ========= ========= =========
-50 MHz gain (dB)                0.0006    0.010     0.050     0.0064    0.0025
-Flatness, 10 to 100 MHz (dB)    0.029     0.033     0.076     0.013     0.011
-Output at 1 dB compression (dB) 0.037     0.039     0.037     0.036     0.036
-Input noise (nV/rtHz)           0.0004    0.0003    0.0004    0.0004    0.0003
-Test-mode gain (dB)             0.0003    0.0004    0.0003    0.0003    0.0003
-Isolation step (dB)             0.15      0.31      0.32      0.08      0.08
-Switch-over to 0.1 dB (ns)      15        10        10        10        15
-=============================== ========= ========= ========= ========= =========
+.. include:: tables/model_agreement.rst
 
-The model bench took 72 to 79 s a corner in that run, by the times of its
-run folders. The input noise and the test-mode gain agree by construction, since vn and
-kinj are taken from the same runs.
+The input noise and the test-mode gain agree by construction, since vn, vn20
+and the injector ratios are taken from the same runs.
 
 10. Layout
 ==========

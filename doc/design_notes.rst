@@ -1171,3 +1171,62 @@ gain, with the high band within 0.002 dB of the low band. 10 mVpp of ripple
 at 10 MHz therefore gives about 9 mVpp at out, two codes of a 10-bit
 converter over 4 V. No limit is set until the pair's loads have a regulated
 rail, the first candidate of a later revision.
+
+29. Gain switch and the 20 dB setting
+=====================================
+
+The 20 dB setting halves the pair's effective degeneration. A first cut
+split RS into 22 units of 2/5.73 um (seven in parallel at each end, four in
+each half of the middle) and shunted the middle with a 400/0.5 um switch,
+sized by the hand rule (RS20 + 2/gm) = (RS14 + 2/gm)/2 with 2/gm of 221 ohm.
+Its step read 5.35 dB at tt, and a second cut with the ratio set by 44 units
+of 2/11.82 um read 5.90 dB (ac testbench, one run at tt each). The pair's
+output conductance is the cause. gds of M1 is 0.32 mS, so ro is about
+3.1 kohm against 1.33 kohm of RD, and the gain is gm RD / (1 + gm RS/2 +
+(RD + RS/2)/ro). The last term shrinks less than the degeneration term when
+RS falls, so the ends must be a smaller share of RS than the hand rule
+gives.
+
+The units also had to be long enough for their end resistance not to set
+the ratio. One res_high_po unit of width 2 um reads about 200 ohm plus
+163 ohm per um at tt (operating point of single units), so a unit of 3 um is
+a third contact. RS is now 32 equal units of 2/8.17 um, eleven in parallel at
+each end and five in each half of the middle, which keeps the 14 dB
+degeneration at 888 ohm against 888 ohm before. The switch M9 is 500/0.5 um
+with its body on the middle centre tap in its own p-well, so its threshold
+carries no body effect at the 3.1 V source level. Its on-resistance read
+5.8 to 8.3 ohm over the locked corners, 2.39% to 2.54% of the 20 dB
+degeneration (operating point of M9 in the netlist of the ac testbench at
+each corner). The switch's p-well junction is an estimate of 0.4 pF on the
+centre tap, scaled from the follower's by width.
+
+In the 20 dB setting the pair's gain is twice as large, so its Miller
+capacitance and the sources' capacitance weigh more, and flat20 reads 0.55 to
+0.87 dB against 0.28 to 0.47 dB at 14 dB. The larger switch and its well
+estimate add common-mode capacitance at the pair's sources, which raised
+the test-mode error at ss_cold from 0.39 to 0.44 dB. The kit's negative
+thermal noise of short, fully-on 5 V switches (toolchain notes, item 9) did
+not appear: the noise bench printed M9's contribution positive at every
+corner, about 0.05 nV/rtHz at the input.
+
+HD3 in the 20 dB setting is printed by ``make hd3_20`` and judged by no row.
+In its first run (revision b4acee9, selector extracted, no mismatch) out read
+-36.69 dBc at tt, -34.75 at ss_cold, -37.21 at ss_hot, -40.29 at ff_hot and
+-35.59 at ff_cold, with the pair's drain at -34.78 to -40.38 dBc and the
+common-gate drains at -64.4 to -71.8 dBc. With A2 doubled the common-gate
+stage's share falls by about 12 dB, as expected, and the pair's stays where
+it is at 14 dB, because the pair leaves saturation at the peak either way
+(note 26).
+
+The model needed its own poles, injector ratio and input noise in the 20 dB
+setting. With the 14 dB poles the 20 dB fit left 0.27 dB of error at 50 MHz,
+the test-mode gain rises 0.14 dB less than the mission gain, and the input
+noise is about 17% lower. When the noise power was written as a function of
+gain_hi, OpenVAF dropped the low band's noise source and one pole of the
+high band without a message. Each band's noise is now a unit source scaled
+in the band input, and the model bench checks every model run against its
+own card.
+
+The ac testbench's flatness missed the ends of the 10 to 100 MHz band, which
+lie between the points of its sweep. Both ends are now points of the sweep,
+and flat_lb at ss_hot reads 0.47 dB in place of 0.40 dB.

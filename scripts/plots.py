@@ -57,7 +57,11 @@ def corner_curves(plots, bench, table, column, scale, label, limits, title, lege
 
 def gain(plots, out):
     figure, axis = corner_curves(plots, "ac", "response_lb", "vdb(out)", lambda value: value, "Gain (dB)",
-                                 (11, 16), "Low band, extracted selector, ac bench", "lower center")
+                                 (11, 23), "Low band, 14 and 20 dB settings, extracted selector, ac bench",
+                                 "center")
+    for line, corner in zip(list(axis.get_lines()), CORNERS):
+        wave = read_table(run(plots, "ac", corner) / "response20_lb", ["frequency", "vdb(out)"])
+        axis.semilogx(wave["frequency"] / 1e6, wave["vdb(out)"], color=line.get_color())
     axis.axvspan(10, 100, color="0.92", zorder=0)
     save(figure, out / "fanif_gain.png")
 

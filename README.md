@@ -67,8 +67,9 @@ doc/fanif_selector_layout.png shows the drawn cell (about 97 um by 102 um).
 
 A Verilog-A model (model/fanif.va, compiled by OpenVAF) stands in for the
 transistors in records too long for CI and in the sequencer's testbench. Each
-band has a gain, a high-pass corner, two poles, a tanh compression and a white
-input noise. The test path is gated by test_en and by a continuous-time copy
+band has a gain and two poles in each gain setting, a high-pass corner, a
+tanh compression and a white input noise, and gain_hi chooses the setting
+through a tanh. The test path is gated by test_en and by a continuous-time copy
 of the injector latch, and the model also carries the off-channel leak, the
 isolation of a latched injector into the deselected pair, the open-injector
 leak and the band-change settling. The model bench fits every parameter to
@@ -78,8 +79,9 @@ model's 50 MHz gain with the transistors'.
 The test sequencer fanif_seq (rtl/fanif_seq.sv) runs the production test
 from the ADC's 80 MHz sample clock. It proves the low-band and high-band
 gains in test mode, the isolation of each band with its injector latched and
-the other band selected, and the untrimmed output DC level, and gives a pass
-bit and a two-bit code for each step. The tone on test_in is 20 MHz, a
+the other band selected, the untrimmed output DC level and the low-band gain
+in the 20 dB setting, checks the step between the two low-band gains against
+6 +- 0.5 dB, and gives a pass bit and a two-bit code for each step. The tone on test_in is 20 MHz, a
 quarter of the clock, so I and Q are accumulated with additions only. The
 sequencer is checked against the model in ngspice through d_cosim and
 Verilator, passes a reset test in Icarus, and is taken through the stock
@@ -263,6 +265,8 @@ datasheet's plots need matplotlib.
 | `make plots` | Runs the ac and noise benches at the five corners and the switch and model benches at tt, then redraws the datasheet's plots in doc/ |
 | `make check` | The test command: pytest on the measurement scripts, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossed` | Runs the short benches at eighteen corners that cross the locked ones, outside CI, and writes their table into the design notes (BENCHES, CORNERS and JOBS narrow it) |
+| `make hd3_20` | Runs the hd3 bench with gain_hi high at the five corners, outside CI, into build/hd3_20 |
+| `make datasheet` | Writes the datasheet's tables in doc/tables from the values of a finished sign-off run (RUN_DIR, and RUN to name it) |
 
 .ci/run installs what it uses, then runs `make check` from a clean netlist
 build.
@@ -279,12 +283,12 @@ The repository is laid out as follows.
 | model/ | Verilog-A model of the IP |
 | rtl/ | SystemVerilog test sequencer |
 | flow/ | OpenROAD flow script, settings and constraints of the sequencer |
-| scripts/ | Scripts that draw the layout picture and the datasheet's plots |
+| scripts/ | Scripts that draw the layout picture and the datasheet's plots and write its tables |
 | benches/ | ngspice testbenches, one for each row group; benches/model holds the model bench's decks, benches/loops the loops bench's deck, benches/seq the sequencer's cosimulation deck, its wrapper and its reset test |
 | fanif_meas/ | Measurement scripts that the testbenches call after ngspice, the model fit, the loops bench and the sequencer bench |
 | tests/ | pytest tests of the measurement scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
-| doc/ | Datasheet with its plots, design review, design notes and the selector layout picture |
+| doc/ | Datasheet with its plots and generated tables (doc/tables), design review, design notes and the selector layout picture |
 
 ## 6. Reference
 
