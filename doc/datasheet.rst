@@ -83,7 +83,7 @@ Control edges         1 ns, from vddl through 50 ohm
 =============================
 
 The figures below come from the clean-clone run of .ci/run on revision
-@RUN@ (``signoff run signoff/fanif.toml``, @DATE@, 8 cores), and the tables
+00da62d (``signoff run signoff/fanif.toml``, 2026-12-20, 8 cores), and the tables
 are written from that run's values by ``make datasheet``. In every testbench
 the selector is its extracted layout (device and wiring capacitance, no
 resistance) and the other leaves are their xschem schematics with junction
@@ -111,7 +111,7 @@ design notes, sections 26 and 29).
 
 The rows of the 20 dB setting at each corner of the same run are given in
 the table below. The step is the 20 dB gain less the 14 dB gain at 50 MHz
-in one run of the ac testbench. swing20 holds at 3.0 V on the slow corners
+in one run of the ac testbench. swing20 is judged at 3.0 V on the slow corners
 only, as the 14 dB swing row does.
 
 .. include:: tables/gain20.rst
@@ -139,7 +139,8 @@ fitted at tt on the same steps. Longer sweeps use the model.
 
 The band switch-over below was taken by the switch testbench at tt with a
 20 MHz tone on the low band and a 30 MHz tone on the high band, both 20 mV
-differential, and sel_lb toggled with 1 ns edges.
+differential, and sel_lb toggled with 1 ns edges. gain_hi falls once at
+0.3 us, so the first band's tone steps from 20 dB to 14 dB.
 
 .. image:: fanif_switch.png
 
@@ -161,7 +162,10 @@ middle units of RS carries only the differential signal current, and the
 tails and bias lines do not move on a gain change, so the new gain settles
 with the signal path alone, within the gain-change time of section 4 (switch
 testbench, gain_hi falling with a 1 ns edge and a 20 MHz tone on the low
-band).
+band). The switch's gate edge couples into the pair's sources through its
+gate capacitance, so out dips by about 0.6 V for about 10 ns after the edge
+(tt, make plots run). ADC samples taken within the gain-change time should
+be discarded.
 
 7. Test mode and production test
 ================================
@@ -247,7 +251,8 @@ gain step, held inside the gain window and shifted right by 8 bits. With
 window holds the spread of section 8 with 13 codes of margin below and 45
 above. A code of 0 or 1023 in any sample of a step fails that step with
 code 3, and the gain-step check with code 3 when either of its steps hit a
-rail. A whole sequence takes @CYCLES@ cycles in the Icarus reset testbench.
+rail. A whole sequence takes 167,636 cycles (2.10 ms) in the Icarus reset testbench
+of the run of section 4.
 step_code is valid while done is high. start is taken as a level, so a
 start held high restarts the sequence after done.
 
@@ -275,16 +280,16 @@ the slow views, minimum with the fast) and a 5% derate.
 ================== =========== ========== ============================
 Liberty view       Setup (ns)  Hold (ns)  Slew, load, fanout faults
 ================== =========== ========== ============================
-ss_n40C_1v60       3.778       0.328      0
-ss_100C_1v60       4.712       0.531      0
-ff_n40C_1v95       8.619       0.120      0
-ff_100C_1v95       8.599       0.134      0
+ss_n40C_1v60       2.244       0.347      0
+ss_100C_1v60       3.664       0.572      0
+ff_n40C_1v95       8.580       0.146      0
+ff_100C_1v95       8.562       0.160      0
 ================== =========== ========== ============================
 
 The router's DRC check found no marker and no net breaks the antenna rule.
-The design has 265 flip-flops and 2,087 cells other than taps and fill
-(1,492 logic gates, 204 repair buffers and 75 clock-tree cells) in a die of
-236 um by 236 um at 30% utilisation. The flow took 342 s on one thread in
+The design has 341 flip-flops and 2,525 cells other than taps and fill
+(2,138 logic gates, 286 repair buffers and 101 clock-tree cells) in a die of
+274 um by 274 um at 37% utilisation. The flow took 1,017 s on two threads in
 that run.
 
 8. Output DC level
@@ -299,7 +304,7 @@ The table below gives the spread.
 
 .. include:: tables/output_dc.rst
 
-The level stays at least @DCLOW@ V above vss and @DCHIGH@ V below vdd. This
+The level stays at least 0.945 V above vss and 1.83 V below vdd. This
 assumes an ADC input range of 0.5 V to vdd - 0.5 V, with half of a 0.8 Vpp
 swing on either side of the level (0.9 V from either rail at least).
 

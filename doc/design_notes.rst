@@ -1209,6 +1209,14 @@ thermal noise of short, fully-on 5 V switches (toolchain notes, item 9) did
 not appear: the noise bench printed M9's contribution positive at every
 corner, about 0.05 nV/rtHz at the input.
 
+The switch's gate edge reaches the pair's sources through about 1 pF of
+gate capacitance. In the switch testbench at tt (``make plots`` on revision
+00da62d) out dips by about 0.6 V, to 2.39 V, 12 ns after gain_hi falls, and
+the tone is within 0.1 dB of its new level after 110 ns. The dip is a common
+mode of the sources, which the single-ended output takes through the tails'
+output conductance. No row holds it. A slower edge on gh would shrink it,
+and was not tried.
+
 HD3 in the 20 dB setting is printed by ``make hd3_20`` and judged by no row.
 In its first run (revision b4acee9, selector extracted, no mismatch) out read
 -36.69 dBc at tt, -34.75 at ss_cold, -37.21 at ss_hot, -40.29 at ff_hot and

@@ -413,7 +413,7 @@ drawn amplifier, injector and bias core) was read with findings 1 to 20 and
 the built revision A, by hand and with no simulation. Findings 21, 22, 25 and
 26 concern the 20 dB setting. Their covering rows and parts were built with
 that setting, and the figures given with them come from the clean-clone run
-of revision @RUN@.
+of revision 00da62d.
 
 .. list-table::
    :header-rows: 1
@@ -430,8 +430,8 @@ of revision @RUN@.
      - The gain is changed in the degeneration of the one pair, by a wide
        switch across the middle units of RS.
      - flat_lb, flat_hb, flat20_lb, flat20_hb, step_lb and step_hb at
-       every corner: flat20 @FLAT20@ dB at worst, flat @FLAT@ dB, and the
-       step @STEP@ dB. The gain switch reads 2.39% to 2.54% of the 20 dB
+       every corner: flat20 0.87 dB at worst, flat 0.47 dB, and the step
+       5.80 to 6.21 dB. The gain switch reads 2.39% to 2.54% of the 20 dB
        degeneration (design note 29).
    * - 22. With 660 samples the sequencer's step between the 14 dB and
        20 dB gain steps carries 0.18 dB rms of noise, so five sigma exceeds
@@ -447,7 +447,10 @@ of revision @RUN@.
        and their harmonics add in amplitude.
      - Moderate
      - -58 dBc for each stage, -52 dBc in sum.
-     - The hd3 stretch row and the per-stage figures of the hd3 bench.
+     - The hd3 stretch row and the per-stage figures of the hd3 bench. In
+       the run of revision 00da62d the row is missed at -33.68 dBc (ss_cold),
+       with the pair's drain at -33.72 dBc and the common-gate drains at
+       -47.64 dBc (design notes 26 and 29).
    * - 24. A bleed source on the pair's drain with 0.23 V of compliance has
        a noise current of 11.4 pA/rtHz at 85 C, about 2 nV/rtHz at the
        input, twice the 1 nV/rtHz first budgeted for all of them.
@@ -455,13 +458,15 @@ of revision @RUN@.
      - The noise budget is 5.0 nV/rtHz at the worst corner with the added
        current sources within 2 nV/rtHz, and the bleeds are degenerated
        where the headroom allows.
-     - noise_lb, noise_hb, with each contributor and the worst group
-       printed.
+     - noise_lb, noise_hb, noise20_lb and noise20_hb, with each
+       contributor and the worst group printed: 3.89 nV/rtHz and
+       3.25 nV/rtHz at worst (ff_hot) in the run of revision 00da62d. No
+       bleed source was built (design note 26).
    * - 25. Switching the pair's tails for a gain change pulls the filtered
        tail line 23 to 44% and recovers in at least 208 ns.
      - Moderate
      - The degeneration switch of finding 21 moves no tail or bias line.
-     - The gain_settle stretch row of the switch bench: @SETTLE@ ns against
+     - The gain_settle stretch row of the switch bench: 100 to 120 ns against
        200 ns.
    * - 26. step_lb and step_hb need both gain settings in one run, and no
        bench toggled gain_hi.
@@ -477,8 +482,8 @@ of revision @RUN@.
        HD3 in the 20 dB setting are make targets whose results are
        recorded.
      - The configuration times that .ci/run prints. In the clean-clone run
-       of revision @RUN@ signoff/fanif.toml took @TIME@ s (@ROWS@ s for the
-       rows, @FAULTS@ s for the faults), against 2639 s for revision A.
+       of revision 00da62d signoff/fanif.toml took 2605 s (1874 s for the
+       rows, 730 s for the faults), against 2639 s for revision A.
 
 9. Review of the revision B bias as landed
 ==========================================

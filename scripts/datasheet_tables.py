@@ -23,7 +23,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 # Table contents
 # ----------------------------------------------------------------------------
 # (parameter, conditions, rows). Minimum and maximum are taken over every
-# value of the rows, typical over their values at tt.
+# value of the rows, and typical is the first of them at tt, left blank for
+# mismatch samples.
 CHARACTERISTICS = [
     ("Gain, either band", "50 MHz, 14 dB", ["gain_lb", "gain_hb"]),
     ("Gain, either band", "50 MHz, 20 dB", ["gain20_lb", "gain20_hb"]),
@@ -206,7 +207,8 @@ def characteristics(found, rows):
         if missing:
             raise SystemExit(f"datasheet_tables: the run has no values of {', '.join(missing)}")
         every = [value for name in names for _, value in found[name]]
-        typical = [value for name in names for where, value in found[name] if corner_of(where) == "tt"]
+        typical = [value for name in names for where, value in found[name]
+                   if corner_of(where) == "tt" and "sample" not in where]
         unit = rows[names[0]].get("unit", "")
         lines.append([parameter, conditions, number(min(every)),
                       number(typical[0]) if typical else "", number(max(every)), unit,

@@ -145,3 +145,9 @@ def test_output_dc_needs_samples(tmp_path):
     found = tables.values(values_file(tmp_path, ["outdc_low,tt lb=1 sample 1,1.0,V,s"]))
     with pytest.raises(SystemExit):
         tables.output_dc(found, {corner: {"vdd": 3.0} for corner in tables.CORNERS})
+
+
+def test_typical_is_blank_for_mismatch_samples(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "CHARACTERISTICS", [("Gain", "", ["gain_lb"])])
+    found = tables.values(values_file(tmp_path, ["gain_lb,tt sample 1,13.9,dB,s", "gain_lb,tt sample 2,14.1,dB,s"]))
+    assert body(tables.characteristics(found, ROWS))[0][1:4] == ["13.9", "14.1", "dB"]

@@ -108,7 +108,7 @@ The IP has the following ports.
 ## 3. Results
 
 The figures below come from one clean-clone run of .ci/run on revision
-bb4d4a8 (2026-12-20, 8 cores, empty HOME), which runs `make check`:
+00da62d (2026-12-20, 8 cores, empty HOME), which runs `make check`:
 `signoff run signoff/fanif.toml` and `signoff run signoff/selector.toml`. In
 every bench of signoff/fanif.toml the selector is its extracted layout
 (device and wiring capacitance, no resistance) and the other leaves are their
@@ -117,69 +117,82 @@ for the pads and ESD only. signoff prints such a mixed netlist as "on the
 schematic", and names the leaves that stay schematic. Each row runs at the
 five locked corners (tt; ss at 3.0 V, -40 C and 85 C with high resistors and
 capacitors; ff at 5.0 V, 85 C and -40 C with low ones) unless its line says
-otherwise. Worst is over corners, bands and samples.
+otherwise. Worst is over corners, bands and samples. Rows without a setting
+are in the 14 dB setting.
 
 | Row | Limit | Worst, extracted selector | Where | Other corners |
 |---|---|---|---|---|
-| Gain at 50 MHz, either band | 12 to 16 dB | 13.18 dB | ff_hot | up to 14.60 dB (ss_cold), 14.04 dB at tt |
-| Gain at 50 MHz, 20 mismatch samples at ss_cold and ff_hot | 12 to 16 dB | 13.04 dB | ff_hot, sample 6 | up to 14.89 dB (ss_cold) |
-| Band switching, gain error from 14 dB, 3.0 and 5.0 V | 2 dB at most | 1.35 dB | ff_hot, 3.0 V | 0.12 dB at tt |
-| Flatness, 10 to 100 MHz | 1 dB at most | 0.43 dB | ss_hot | 0.34 dB at tt |
-| Off-channel rejection at 50 MHz | 40 dB at least | 59.27 dB | ss_hot, high band | 60.44 dB at tt |
-| Input-referred noise at 50 MHz | 6 nV/rtHz at most | 3.73 nV/rtHz | ff_hot | 3.37 nV/rtHz at tt |
+| Gain at 50 MHz, either band | 12 to 16 dB | 13.16 dB | ff_hot | up to 14.57 dB (ss_cold), 14.01 dB at tt |
+| Gain at 50 MHz, 20 mismatch samples at ss_cold and ff_hot | 12 to 16 dB | 13.05 dB | ff_hot, sample 17 | up to 14.73 dB (ss_cold) |
+| Gain at 50 MHz, 20 dB setting | 18 to 22 dB | 19.02 dB | ff_hot | up to 20.79 dB (ss_cold), 20.01 dB at tt |
+| Gain step, 20 dB less 14 dB at 50 MHz, one run | 5.7 to 6.3 dB | 6.21 dB | ss_cold | 5.80 dB (ss_hot), 6.00 dB at tt |
+| Band switching, gain error from 14 dB, 3.0 and 5.0 V | 2 dB at most | 1.38 dB | ff_hot, 3.0 V | 0.09 dB at tt |
+| Flatness, 10 to 100 MHz | 1 dB at most | 0.47 dB | ss_hot | 0.38 dB at tt |
+| Flatness, 10 to 100 MHz, 20 dB setting | 1 dB at most | 0.87 dB | ss_hot | 0.71 dB at tt |
+| Off-channel rejection at 50 MHz | 40 dB at least | 58.91 dB | ss_hot, high band | 61.33 dB at tt |
+| Off-channel rejection at 50 MHz, 20 dB setting | 40 dB at least | 59.16 dB | ss_hot, high band | 60.92 dB at tt |
+| Input-referred noise at 50 MHz | 6 nV/rtHz at most | 3.89 nV/rtHz | ff_hot | 3.53 nV/rtHz at tt |
+| Input-referred noise at 50 MHz, 20 dB setting | 6 nV/rtHz at most | 3.25 nV/rtHz | ff_hot | 2.91 nV/rtHz at tt |
 | Output swing at 1 dB compression, 3.0 V, ss_cold and ss_hot | 0.8 Vpp at least | 1.12 Vpp | ss_cold | 1.23 Vpp (ss_hot) |
-| Swing check, 20 mismatch samples, ss_cold | 0.8 Vpp at least | 0.855 Vpp | sample 6, high band | |
-| Test-mode gain against mission-mode gain | 1.5 dB at most | 0.295 dB | ss_cold | 0.063 dB (ss_hot) to 0.183 dB (tt) |
-| Test-mode band difference error | 0.3 dB at most | 2e-4 dB | ss_hot | |
-| Test-mode band difference error, 10 mismatch samples at tt | 0.3 dB at most | 0.035 dB | sample 1 | |
+| Output swing at 1 dB compression, 20 dB setting, same corners | 0.8 Vpp at least | 1.19 Vpp | ss_cold | 1.32 Vpp (ss_hot) |
+| Swing check, 20 mismatch samples, ss_cold | 0.8 Vpp at least | 0.852 Vpp | sample 20, low band | |
+| Test-mode gain against mission-mode gain | 1.5 dB at most | 0.440 dB | ss_cold | 0.035 dB (ff_hot) to 0.310 dB (tt) |
+| Test-mode gain against mission-mode gain, 20 dB setting | 1.5 dB at most | 0.319 dB | ss_cold | 0.035 dB (ss_hot) to 0.182 dB (tt) |
+| Test-mode band difference error | 0.3 dB at most | 2e-4 dB | ff_hot | |
+| Test-mode band difference error, 10 mismatch samples at tt | 0.3 dB at most | 0.022 dB | sample 3 | |
 | Deselected pair's gate-source voltage in test mode | 0.49 V at most | -0.36 V | ss_cold | |
-| Supply current, 5.0 V, 27 C | 15 mA at most | 8.93 mA | tt | |
+| Supply current, 5.0 V, 27 C, either setting | 15 mA at most | 8.93 mA | tt | |
 | Power-up settling, either supply first | 5 us at most | 0.43 us | ss_hot | 0.2 us at tt |
-| Tester isolation steps, 20 MHz, in the sequencer's order | 40 dB at least | 64.96 dB | ss_hot, high band | 66.51 dB at tt |
+| Tester isolation steps, 20 MHz, in the sequencer's order | 40 dB at least | 67.11 dB | ss_hot, low band | 72.49 dB at tt |
 | Sink mirror ratio | 9.7 to 10.3 | 10.15 | ff_cold | 10.04 (ss_hot) |
 | Bias core, mirror and buffer devices, Vds less Vdsat | 0.15 V at least | 0.167 V | ss_hot | 0.186 V at tt |
 | Signal-path devices, Vds less Vdsat | 0.1 V at least | 0.195 V | ss_cold | 0.32 V at tt |
 | Bias loops' phase margin at the last 0 dB crossing | 60 deg at least | 78.2 deg | ff_hot, vcg buffer | 79.8 deg at tt |
-| Output DC level above vss, 20 mismatch samples, both bands | 0.9 V at least | 0.971 V | ss_hot, sample 16 | |
-| Output DC level below vdd, 20 mismatch samples, both bands | 0.9 V at least | 1.83 V | ff_cold, sample 6 | |
-| HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.75 dBc, missed | ss_cold, high band | -41.09 dBc (ff_hot), -36.15 dBc at tt |
+| Output DC level above vss, 20 mismatch samples, both bands | 0.9 V at least | 0.945 V | ss_hot, sample 18 | |
+| Output DC level below vdd, 20 mismatch samples, both bands | 0.9 V at least | 1.83 V | ff_cold, sample 10 | |
+| HD3 at 1 Vpp, 5.0 V (stretch) | -50 dBc at most | -33.68 dBc, missed | ss_cold, high band | -41.06 dBc (ff_hot), -36.09 dBc at tt |
 | Band switch-over to 0.1 dB (stretch) | 200 ns at most | 165 ns | ss_hot | 125 ns (ff_hot), 130 ns at tt |
-| Model against the transistors, 50 MHz gain, worse band | 0.3 dB at most | 0.051 dB | ss_hot | 0.0006 dB at tt |
-| Model gain fitted at 50 MHz, either band | 12 to 16 dB | 13.19 dB | ff_hot | up to 14.61 dB (ss_cold) |
-| Sequencer bench around the model, wrong verdicts | 0 | 0 | tt | 8 parts |
+| Gain change, 20 to 14 dB, to 0.1 dB (stretch) | 200 ns at most | 120 ns | ss_hot | 100 ns (ff_cold), 110 ns at tt |
+| Model against the transistors, 50 MHz gain, worse band of both settings | 0.3 dB at most | 0.055 dB | ss_hot | 0.004 dB at tt |
+| Model gain fitted at 50 MHz, either band | 12 to 16 dB | 13.17 dB | ff_hot | up to 14.59 dB (ss_cold) |
+| Model gain fitted at 50 MHz, 20 dB setting | 18 to 22 dB | 19.03 dB | ff_hot | up to 20.81 dB (ss_cold) |
+| Sequencer bench around the model, wrong verdicts | 0 | 0 | tt | 14 parts |
 | Sequencer outputs unknown after reset, Icarus | 0 | 0 | | |
-| Sequencer setup slack, routed, 5% derate | 0 ns at least | 3.778 ns | ss, -40 C, 1.60 V | |
-| Sequencer hold slack, routed, 5% derate | 0 ns at least | 0.120 ns | ff, -40 C, 1.95 V | |
+| Sequencer setup slack, routed, 5% derate | 0 ns at least | 2.244 ns | ss, -40 C, 1.60 V | |
+| Sequencer hold slack, routed, 5% derate | 0 ns at least | 0.146 ns | ff, -40 C, 1.95 V | |
 | Sequencer routing, DRC and antenna faults, slew, load and fanout | 0 | 0 | | |
 
-Every row is met, and both configurations end SIGNOFF PASS. The four
-planted faults (both_bands, the degeneration fault twice, once for gain_lb
-and once for the model's fitted gain, and the swapped band of the
-sequencer) each made their row fail, as they must. The bias margin, headroom
-and phase-margin rows are the project's own, as are the isolation, mirror,
-output DC, off-pair, mismatch-gain and fitted-gain rows. The missed HD3
-stretch row and the misses at crossed corners (below) gate nothing and are
-listed in signoff/pending, which .ci/run prints. The sign-off took 2297 s for
-signoff/fanif.toml (1636 s for the rows and 660 s for the faults) and 20 s
-for signoff/selector.toml, and the whole .ci/run 39 minutes. The model rows
+Every row is met, and both configurations end SIGNOFF PASS. The five
+planted faults each made their row fail, as they must: both_bands, the
+degeneration fault twice (once for gain_lb and once for the model's fitted
+gain), gain_shift (the gain_hi level shifter's outputs swapped, step_lb read
+-6.21 to -5.80 dB) and the swapped band of the sequencer. The rows of the
+20 dB setting are the project's own, as are the bias margin, headroom,
+phase-margin, isolation, mirror, output DC, off-pair, mismatch-gain and
+fitted-gain rows. The missed HD3 stretch row and the misses at crossed
+corners (below) gate nothing and are listed in signoff/pending, which
+.ci/run prints. The sign-off took 2605 s for signoff/fanif.toml (1874 s for
+the rows and 730 s for the faults) and 15 s for signoff/selector.toml, and
+the whole .ci/run 2662 s (44 minutes), against 2639 s and 45 minutes for
+revision A. The model bench took 159 to 198 s a corner. The model rows
 compare the Verilog-A model with the same circuit (extracted selector,
 schematic leaves) at each corner. The sequencer rows judge its RTL in
 Icarus, its routed layout with OpenRCX parasitics, and its ngspice bench
-around the model fitted at tt. doc/datasheet.rst gives the figures of
-revision 8936720's run by corner, the model's parameters and the tester's
-procedure, and has not been renewed for this run.
+around the model fitted at tt. doc/datasheet.rst gives the figures of this
+run by corner, the model's parameters and the tester's procedure.
 
 The third harmonic of each stage in the same run (low band, 5.0 V, dBc) is
 given below. The degenerated pair sets the figure, and design note 26
-records three attempts on it with the analysis that bounds them.
+records three attempts on it with the analysis that bounds them. `make
+hd3_20` prints the same figures in the 20 dB setting (design note 29).
 
 | Corner | Common-gate drains, differential | Pair's drain | out |
 |---|---|---|---|
-| tt | -54.07 | -36.20 | -36.15 |
-| ss_cold | -47.74 | -33.79 | -33.76 |
-| ss_hot | -53.99 | -36.24 | -36.18 |
-| ff_hot | -63.74 | -41.20 | -41.09 |
-| ff_cold | -53.14 | -35.59 | -35.55 |
+| tt | -53.98 | -36.15 | -36.09 |
+| ss_cold | -47.64 | -33.72 | -33.69 |
+| ss_hot | -53.94 | -36.19 | -36.13 |
+| ff_hot | -63.64 | -41.17 | -41.06 |
+| ff_cold | -53.01 | -35.53 | -35.49 |
 
 The supply rejection is printed by the psrr bench and judged by no row. The
 gain from 1 V of AC on vdd to out, low band, in the same run, is given
@@ -187,30 +200,22 @@ below. The output is one drain of the degenerated pair, whose loads return
 to vdd, so supply ripple reaches out almost unattenuated, about 15 dB below
 the signal gain. 10 mVpp of ripple at 10 MHz gives about 9 mVpp at out. A
 regulated rail for the pair's loads is left for a later revision. The high
-band reads within 0.002 dB of these figures.
+band reads within 0.005 dB of these figures.
 
 | Corner | 1 MHz (dB) | 10 MHz (dB) | 50 MHz (dB) |
 |---|---|---|---|
-| tt | -0.75 | -0.85 | -0.80 |
-| ss_cold | -0.94 | -0.99 | -0.89 |
-| ss_hot | -1.34 | -1.30 | -1.18 |
-| ff_hot | -0.78 | -0.91 | -0.86 |
-| ff_cold | -0.68 | -0.88 | -0.82 |
+| tt | -0.76 | -0.91 | -1.57 |
+| ss_cold | -0.94 | -1.08 | -1.67 |
+| ss_hot | -1.35 | -1.39 | -2.07 |
+| ff_hot | -0.79 | -0.96 | -1.53 |
+| ff_cold | -0.68 | -0.92 | -1.42 |
 
 The untrimmed output DC level over 20 mismatch samples, from the same run
-(outdc bench, extracted selector, both bands; the spread of one band is
-within 5 mV of the other's):
-
-| Corner | Output DC level (V) | Below vdd (V) |
-|---|---|---|
-| tt, 5.0 V | 2.97 to 3.01 | 1.99 to 2.04 |
-| ss_cold, 3.0 V | 1.12 to 1.17 | 1.83 to 1.88 |
-| ss_hot, 3.0 V | 0.971 to 1.012 | 1.99 to 2.03 |
-| ff_hot, 5.0 V | 2.85 to 2.91 | 2.09 to 2.15 |
-| ff_cold, 5.0 V | 3.12 to 3.17 | 1.83 to 1.88 |
-
-The rows hold it 0.9 V inside either rail, which assumes an ADC that takes
-0.5 V to vdd - 0.5 V plus half of the 0.8 Vpp swing on either side.
+(outdc bench, extracted selector, both bands), is given in the datasheet,
+section 8. It reads 0.945 V above vss at least (ss_hot) and 1.83 V below vdd
+at least (ff_cold). The rows hold it 0.9 V inside either rail, which assumes
+an ADC that takes 0.5 V to vdd - 0.5 V plus half of the 0.8 Vpp swing on
+either side.
 
 The selector's own sign-off, signoff/selector.toml, checks its layout alone:
 DRC (the PDK's KLayout deck and Magic's rules) with no error, LVS against its
@@ -232,10 +237,13 @@ from each input to its own drain against 4.4 fF to the other drain).
 The short benches (ac, testmode, switch, powerup, mirror, outdc, noise, hd3
 and headroom) were also run outside CI, without mismatch and with the
 selector extracted, at eighteen corners that cross the locked ones, by `make
-crossed` on revision c2bb900, the circuit of this run (design notes, sections
-25 and 27). Every row held there except these. At 3.0 V, 85 C with ss
+crossed` on revision c2bb900, the circuit of this run before the gain switch
+was added (design notes, sections 25 and 27). They have not been run again
+since, and the 20 dB setting has not been run at crossed corners. Every row
+held there except these. At 3.0 V, 85 C with ss
 devices, low resistors and high capacitors the test-mode error reads
-2.24 dB against 1.5 dB. At 3.0 V, 85 C with ss devices and low resistors the
+2.24 dB against 1.5 dB. One testmode run at that corner on revision 00da62d,
+with the gain switch, read 2.31 dB at 14 dB and 1.76 dB at 20 dB. At 3.0 V, 85 C with ss devices and low resistors the
 tails keep 0.032 V above their saturation voltage against 0.1 V, and the
 switch-over (a stretch row) takes 245 ns. At the hot, low-resistor corners
 at 3.0 V the vcg replica cascode M24 leaves saturation (-0.34 V with ss
