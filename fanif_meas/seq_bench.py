@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .model import band_gain, simulate
+from .model import BANDS, band_gain, shape_names, simulate
 from .waves import MeasurementError, run_folder
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,10 +58,10 @@ class Part:
 
 
 def setting_names(setting):
-    """The model parameters of one gain setting that the gain switch moves, both bands."""
-    poles = f"_{setting}" if setting else ""
-    return [f"{name}_{band}" for band in ("lb", "hb")
-            for name in (f"gain{setting}", f"kinj{setting}", f"fp1{poles}", f"fp2{poles}")]
+    """The model parameters of one gain setting that the gain switch moves, both bands: the gain, the poles and
+    the injector ratio, but not the shared high-pass corner."""
+    return [name for band in BANDS for name in (*shape_names(band, setting), f"kinj{setting}_{band}")
+            if not name.startswith("fhp_")]
 
 
 def stuck_at(fitted, setting):
