@@ -1180,7 +1180,8 @@ split RS into 22 units of 2/5.73 um (seven in parallel at each end, four in
 each half of the middle) and shunted the middle with a 400/0.5 um switch,
 sized by the hand rule (RS20 + 2/gm) = (RS14 + 2/gm)/2 with 2/gm of 221 ohm.
 Its step read 5.35 dB at tt, and a second cut with the ratio set by 44 units
-of 2/11.82 um read 5.90 dB (ac testbench, one run at tt each). The pair's
+of 2/11.82 um (revision a967ab6) read 5.90 dB (ac testbench, one run at tt
+each, selector extracted). The pair's
 output conductance is the cause. gds of M1 is 0.32 mS, so ro is about
 3.1 kohm against 1.33 kohm of RD, and the gain is gm RD / (1 + gm RS/2 +
 (RD + RS/2)/ro). The last term shrinks less than the degeneration term when
@@ -1197,7 +1198,8 @@ with its body on the middle centre tap in its own p-well, so its threshold
 carries no body effect at the 3.1 V source level. Its on-resistance read
 5.8 to 8.3 ohm over the locked corners, 2.39% to 2.54% of the 20 dB
 degeneration (operating point of M9 in the netlist of the ac testbench at
-each corner). The switch's p-well junction is an estimate of 0.4 pF on the
+each corner, revision b4acee9, the circuit of the clean-clone run of
+00da62d). The switch's p-well junction is an estimate of 0.4 pF on the
 centre tap, scaled from the follower's by width.
 
 In the 20 dB setting the pair's gain is twice as large, so its Miller
