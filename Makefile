@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 PNG      := doc/fanif_selector_layout.png
 
-.PHONY: all netlists layout layout-png plots datasheet check test signoff pending crossed hd3_20 clean clean-netlists
+.PHONY: all netlists layout layout-png plots datasheet check test signoff pending crossed hd3_20 tester clean clean-netlists
 
 all: netlists
 	signoff sim signoff/fanif.toml switch --corner tt
@@ -144,6 +144,37 @@ HD3_20 := build/hd3_20
 hd3_20: netlists layout
 	@rm -rf $(HD3_20); mkdir -p $(HD3_20)
 	signoff sim signoff/fanif.toml hd3 --samples 0 --at gain=1 -j $(JOBS) --out $(HD3_20)
+
+# ----------------------------------------------------------------------------
+# Tester windows
+# ----------------------------------------------------------------------------
+# The testmode bench in both settings and the outdc bench with 20 mismatch
+# samples at every crossing of 3.0 and 5.0 V with -40 and 85 C for tt, ss and
+# ff, and testmode with 10 mismatch samples at tt, outside CI. The report
+# gives the sequencer's windows that take in every run and fails if the
+# sequencer's own constants do not. JOBS sets the runs at a time.
+TESTER            := build/tester
+TESTER_CONDITIONS  = $(shell $(PYTHON) -m fanif_meas.tester_windows --names)
+TESTER_RUNS        = $(TESTER_CONDITIONS:%=$(TESTER)/%.done)
+
+tester: netlists layout
+	@rm -rf $(TESTER); mkdir -p $(TESTER)
+	@$(MAKE) --no-print-directory -k -j $(JOBS) $(TESTER_RUNS) || true
+	$(PYTHON) -m fanif_meas.tester_windows $(TESTER) rtl/fanif_seq.sv | tee $(TESTER)/report.txt
+
+$(TESTER)/tt_mismatch.done:
+	@start=$$(date +%s); \
+	  signoff sim signoff/fanif.toml testmode --corner tt --samples 10 --at gain=0,1 -j 4 \
+	    --out $(TESTER)/tt_mismatch/testmode > $(TESTER)/tt_mismatch.log 2>&1; status=$$?; \
+	  echo "== tt_mismatch: signoff sim exit $$status, $$(( $$(date +%s) - start )) s"; touch $@
+
+$(TESTER)/%.done:
+	@start=$$(date +%s); options="$$($(PYTHON) -m fanif_meas.tester_windows --args $*)"; \
+	  signoff sim signoff/fanif.toml testmode $$options --samples 0 --at gain=0,1 -j 1 \
+	    --out $(TESTER)/$*/testmode > $(TESTER)/$*.log 2>&1; status=$$?; \
+	  signoff sim signoff/fanif.toml outdc $$options --samples 20 --at lb=1 -j 1 \
+	    --out $(TESTER)/$*/outdc >> $(TESTER)/$*.log 2>&1; status=$$status/$$?; \
+	  echo "== $*: signoff sim exit $$status, $$(( $$(date +%s) - start )) s"; touch $@
 
 clean-netlists:
 	rm -rf build/netlist

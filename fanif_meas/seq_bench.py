@@ -45,6 +45,31 @@ NODES = ("d_sel", "d_test", "d_gain", "d_stim", "d_busy", "d_done", "d_pass",
          *(f"d_c{bit}" for bit in range(2 * STEPS - 1, -1, -1)))
 
 
+# The sequencer's window constants
+WINDOWS = ("GAIN_LO", "GAIN_HI", "GAIN20_LO", "GAIN20_HI", "RATIO_LO", "RATIO_HI")
+
+
+def rtl_constants(path=RTL):
+    """The gain and gain-step window constants as the sequencer's source sets them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    found = {}
+    for name in WINDOWS:
+        match = re.findall(rf"^\s*localparam\s+logic\s+\[\d+:0\]\s+{name}\s*=\s*\d+'d([\d_]+)\s*;", text, flags=re.M)
+        if len(match) != 1:
+            raise MeasurementError(f"{path}: no single sized decimal value for {name}")
+        found[name] = int(match[0].replace("_", ""))
+    return found
+
+
+def step_window(path=RTL):
+    """Least and greatest gain step in dB that the sequencer's ratio check passes."""
+    found = rtl_constants(path)
+    return tuple(10 * math.log10(found[name] / 1024) for name in ("RATIO_LO", "RATIO_HI"))
+
+
 # ----------------------------------------------------------------------------
 # Parts
 # ----------------------------------------------------------------------------
@@ -82,6 +107,7 @@ def parts(fitted):
     low-band and high-band isolation, output DC, 20 dB low-band gain, gain ratio)."""
     iso30, iso50 = 10 ** (-30 / 20), 10 ** (-50 / 20)
     nominal = test_step_db(fitted)
+    least, greatest = step_window()
 
     def step(db):
         return {"gain20_lb": fitted["gain20_lb"] * 10 ** ((db - nominal) / 20)}
@@ -102,13 +128,13 @@ def parts(fitted):
         Part("stuck14", (0, 0, 0, 0, 0, 1, 1), stuck_at(fitted, "")),
         Part("stuck20", (2, 2, 0, 0, 0, 0, 1), stuck_at(fitted, "20")),
 
-        # Test-mode steps 0.2 dB inside and outside each end of the 6 +- 0.5 dB
-        # window. The ratio is resolved to about 0.04 dB rms, so each part is
-        # five sigma from its edge.
-        Part("step53", (0, 0, 0, 0, 0, 0, 1), step(5.3)),
-        Part("step57", (0, 0, 0, 0, 0, 0, 0), step(5.7)),
-        Part("step63", (0, 0, 0, 0, 0, 0, 0), step(6.3)),
-        Part("step67", (0, 0, 0, 0, 0, 0, 2), step(6.7)),
+        # Test-mode steps 0.2 dB inside and outside each end of the sequencer's
+        # step window. At the typical tones the ratio is resolved to about
+        # 0.04 dB rms, so each part is five sigma from its edge.
+        Part("step_low_out", (0, 0, 0, 0, 0, 0, 1), step(least - 0.2)),
+        Part("step_low_in", (0, 0, 0, 0, 0, 0, 0), step(least + 0.2)),
+        Part("step_high_in", (0, 0, 0, 0, 0, 0, 0), step(greatest - 0.2)),
+        Part("step_high_out", (0, 0, 0, 0, 0, 0, 2), step(greatest + 0.2)),
     ]
 
 
@@ -244,7 +270,8 @@ def tool(command, folder, log):
 
 
 def fit_model(folder):
-    """The tt fit through the model bench's own entry point; returns the card and the compiled model."""
+    """The fit at signoff's corner through the model bench's own entry point; returns the card and the compiled
+    model."""
     fitted = folder / "fit"
     fitted.mkdir(parents=True, exist_ok=True)
     status, text = tool([sys.executable, "-m", "fanif_meas.model", "--fit", str(fitted)], ROOT, folder / "fit.log")
@@ -342,6 +369,15 @@ def report(part, found):
             f"done at {found['done_us']:.3f} us, output DC {found['out_dc']:.5f} V, {wrong} wrong"), wrong
 
 
+def chosen(plan, bad_parts):
+    """Every part, or the good part alone when bad_parts is 0."""
+    if bad_parts in ("", "1", "1.0"):
+        return plan
+    if bad_parts in ("0", "0.0"):
+        return [part for part in plan if part.name == "good"]
+    raise MeasurementError(f"bad_parts = {bad_parts}: expected 0 or 1")
+
+
 def main():
     folder = run_folder("seq_bench").resolve()
     try:
@@ -350,12 +386,12 @@ def main():
         print("seq_bench: SIGNOFF_VDD and SIGNOFF_VDDL must be numbers; run under signoff", file=sys.stderr)
         return 1
     try:
-        print("seq_bench: tt fit", file=sys.stderr)
+        print(f"seq_bench: fit at {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd:g} V", file=sys.stderr)
         card, osdi = fit_model(folder)
         print("seq_bench: Verilator build", file=sys.stderr)
         library = build_sequencer(folder)
         _, _, fitted = read_card(card)
-        plan = parts(fitted)
+        plan = chosen(parts(fitted), os.environ.get("SIGNOFF_BAD_PARTS", ""))
         levels = {part.name: write_run(folder / part.name, part, card, osdi, library, vdd, vddl) for part in plan}
         run_parts(folder, plan)
         lines, failures = [], 0

@@ -202,14 +202,28 @@ def test_gain_setting_parts():
     plan = {part.name: part for part in seq_bench.parts(fitted)}
     assert plan["stuck14"].expected == (0, 0, 0, 0, 0, 1, 1)
     assert plan["stuck20"].expected == (2, 2, 0, 0, 0, 0, 1)
-    steps = {name: seq_bench.test_step_db(fitted | plan[name].overrides)
-             for name in ("step53", "step57", "step63", "step67")}
-    assert steps == pytest.approx({"step53": 5.3, "step57": 5.7, "step63": 6.3, "step67": 6.7}, abs=1e-9)
+    least, greatest = seq_bench.step_window()
+    names = ("step_low_out", "step_low_in", "step_high_in", "step_high_out")
+    steps = [seq_bench.test_step_db(fitted | plan[name].overrides) for name in names]
+    assert steps == pytest.approx([least - 0.2, least + 0.2, greatest - 0.2, greatest + 0.2], abs=1e-9)
     # Only the ratio check may fail, low below the window and high above it
-    assert [plan[name].expected for name in ("step53", "step57", "step63", "step67")] == [
-        (0, 0, 0, 0, 0, 0, 1), (0,) * 7, (0,) * 7, (0, 0, 0, 0, 0, 0, 2)]
+    assert [plan[name].expected for name in names] == [(0, 0, 0, 0, 0, 0, 1), (0,) * 7, (0,) * 7, (0, 0, 0, 0, 0, 0, 2)]
     assert all(len(part.expected) == seq_bench.STEPS for part in plan.values())
     assert len(plan) == 14
+
+
+def test_good_part_alone():
+    _, _, fitted = read_card(CARD)
+    plan = seq_bench.parts(fitted)
+    assert [part.name for part in seq_bench.chosen(plan, "0.0")] == ["good"]
+    assert seq_bench.chosen(plan, "") == plan == seq_bench.chosen(plan, "1")
+    with pytest.raises(MeasurementError, match="bad_parts"):
+        seq_bench.chosen(plan, "good")
+
+
+def test_step_window_of_the_sequencer():
+    least, greatest = seq_bench.step_window()
+    assert 4.5 < least < 6.0 < greatest < 7.0
 
 
 def test_card_round_trip(tmp_path):
