@@ -160,7 +160,8 @@ TESTER_RUNS        = $(TESTER_CONDITIONS:%=$(TESTER)/%.done)
 tester: netlists layout
 	@rm -rf $(TESTER); mkdir -p $(TESTER)
 	@$(MAKE) --no-print-directory -k -j $(JOBS) $(TESTER_RUNS) || true
-	$(PYTHON) -m fanif_meas.tester_windows $(TESTER) rtl/fanif_seq.sv | tee $(TESTER)/report.txt
+	@$(PYTHON) -m fanif_meas.tester_windows $(TESTER) rtl/fanif_seq.sv > $(TESTER)/report.txt; status=$$?; \
+	  cat $(TESTER)/report.txt; exit $$status
 
 $(TESTER)/tt_mismatch.done:
 	@start=$$(date +%s); \

@@ -229,30 +229,47 @@ compares I^2 + Q^2 with its window.
 ============= ============== ============ ======= ========= ===============================================
 Step          Latched band   Selected     Gain    Samples   Passes when
 ============= ============== ============ ======= ========= ===============================================
-LB gain       low            low          14 dB   10,560    tone of 2.83 to 3.92 codes peak
-HB gain       high           high         14 dB   10,560    tone of 2.83 to 3.92 codes peak
+LB gain       low            low          14 dB   10,560    tone of 2.79 to 4.01 codes peak
+HB gain       high           high         14 dB   10,560    tone of 2.79 to 4.01 codes peak
 LB isolation  low            high         14 dB   66,000    tone at least 40 dB below the LB gain step's
 HB isolation  high           low          14 dB   66,000    tone at least 40 dB below the HB gain step's
 Output DC     none (off)     low          14 dB   1,024     mean code 100 to 730 (0.89 to 3.35 V)
-LB gain 20 dB low            low          20 dB   10,560    tone of 5.57 to 7.90 codes peak
+LB gain 20 dB low            low          20 dB   10,560    tone of 5.20 to 8.11 codes peak
 ============= ============== ============ ======= ========= ===============================================
 
-The gain windows hold the test-mode gain over the five corners (13.24 to
-15.11 dB at 14 dB and 19.03 to 21.27 dB at 20 dB in the testmode testbench,
-extracted selector, run of section 4) with 0.3 dB each side for mismatch,
-and 0.07 codes of margin each side. That margin is five times the noise of a
-gain step with the converter's 1 LSB rms of dither, by calculation. The
-gain steps accumulate long enough to resolve the step between them to about
-0.04 dB rms. The gain-step check compares 1024 times the 20 dB power with
-3633 and 4574 times the 14 dB power, which puts its limits at 5.50 and
-6.50 dB. An isolation step compares its I^2 + Q^2 with that of its band's
-gain step, held inside the gain window and shifted right by 8 bits. With
-66,000 samples against 10,560 that is a tone 40 dB lower. The output-DC
-window holds the spread of section 8 with 13 codes of margin below and 45
-above. A code of 0 or 1023 in any sample of a step fails that step with
-code 3, and the gain-step check with code 3 when either of its steps hit a
-rail. A whole sequence takes 167,636 cycles (2.10 ms) in the Icarus reset testbench
-of the run of section 4.
+A good part must pass at every supply and temperature of section 3, so the
+windows are taken from ``make tester`` on revision 7089176. It ran the
+testmode testbench in both settings (extracted selector, schematic leaves)
+at every crossing of 3.0 and 5.0 V with -40 and 85 C for tt, ss and ff
+devices, with the resistors and capacitors that the locked corners pair
+with each process, and at tt, 27 C. The test-mode gain read 13.13 to
+15.28 dB at 14 dB and 18.43 to 21.49 dB at 20 dB, lowest at ff, 3.0 V,
+85 C and highest at ss, 5.0 V, -40 C. The gain windows add 0.3 dB each
+side for mismatch and 0.07 codes of margin, five times the noise of a gain
+step with the converter's 1 LSB rms of dither (by calculation). In the same
+run, 10 mismatch samples at tt moved the gains by 0.17 dB at most.
+
+The gain steps accumulate long enough to resolve the step between them to
+about 0.04 dB rms at tt. The gain-step check compares 1024 times the 20 dB
+power with 3225 and 4516 times the 14 dB power, which puts its limits at
+4.98 and 6.45 dB. Over the same crossings the test-mode step read 5.30 to
+6.21 dB. Test mode reads the 14 dB gain 0.04 to 0.51 dB above the mission
+gain, and the 20 dB gain between 0.11 dB below and 0.32 dB above it, so the
+test-mode step lies 0.12 to 0.36 dB below the mission step (5.66 to
+6.32 dB at 20 MHz).
+Each limit adds 0.07 dB for mismatch (10 samples at tt moved the step by
+0.033 dB at most) and five times the check's noise at the windows' edge
+tones (0.049 dB rms low and 0.034 dB rms high).
+
+An isolation step compares its I^2 + Q^2 with that of its band's gain step,
+held inside the gain window and shifted right by 8 bits. With 66,000 samples
+against 10,560 that is a tone 40 dB lower. The output-DC window holds the
+low band's level over the same crossings with 20 mismatch samples at each
+(0.955 to 3.175 V, mean codes 117 to 685, in the same run) with 17 codes of
+margin below and 45 above. A code of 0 or 1023 in any sample of a step fails
+that step with code 3, and the gain-step check with code 3 when either of
+its steps hit a rail. A whole sequence takes 167,636 cycles (2.10 ms) in the
+Icarus reset testbench of the run of section 4.
 step_code is valid while done is high. start is taken as a level, so a
 start held high restarts the sequence after done.
 
@@ -266,9 +283,11 @@ band failed the HB gain step, a part with sel_lb stuck high failed both
 isolation steps, and a part with its output below the converter's range
 failed every step with code 3. A part whose gain stays at 14 dB failed the
 20 dB step and the gain-step check, and a part whose gain stays at 20 dB
-failed both 14 dB gain steps and the check. Parts with a test-mode step of
-5.3 and 6.7 dB failed the check, low and high, and parts at 5.7 and 6.3 dB
-passed it.
+failed both 14 dB gain steps and the check. Parts with a test-mode step
+0.2 dB outside the check's limits (4.78 and 6.65 dB) failed the check, low
+and high, and parts 0.2 dB inside them (5.18 and 6.25 dB) passed it. The
+good part also passed every step on the model fitted at ff, 3.0 V, 85 C,
+where the test-mode gains and step are lowest.
 
 The routed sequencer's timing below comes from the seq_flow testbench of
 the run of section 4. The

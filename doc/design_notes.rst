@@ -1240,3 +1240,36 @@ own card.
 The ac testbench's flatness missed the ends of the 10 to 100 MHz band, which
 lie between the points of its sweep. Both ends are now points of the sweep,
 and flat_lb at ss_hot reads 0.47 dB in place of 0.40 dB.
+
+30. Tester windows over supply and temperature
+==============================================
+
+The sequencer's first gain windows and gain-step limits were set from the
+test-mode gains at the five locked corners, with 0.3 dB each side for
+mismatch. A good part at ff, 3.0 V, 85 C with low resistors and capacitors
+then failed the 20 dB step and the gain-step check, although every
+specification row holds there. Its test-mode gains are the lowest of the
+range (13.13 dB at 14 dB and 18.43 dB at 20 dB), and test mode reads the
+14 dB gain 0.51 dB above the mission gain but the 20 dB gain only 0.15 dB
+above it, so the test-mode step is 5.30 dB against 5.66 dB in mission mode
+at 20 MHz. The 20 dB tone read 5.46 codes against a window from 5.57 codes,
+and the step fell below the 5.50 dB limit. The sequencer bench ran only on
+the model fitted at tt, and the crossed-corner sweep runs neither the
+sequencer nor the 20 dB setting, so no row of the sign-off saw it.
+
+The sequencer bench now fits the model at the corner of its row. The row
+sequencer_3v_hot runs the good part on the model fitted at ff_hot with vdd
+at 3.0 V and vddl at 1.62 V. On revision 7089176, with the old windows, it
+counted 3 wrong verdicts (the 20 dB step and the gain-step check low, and
+the overall pass bit low). ``make tester`` runs the testmode testbench in
+both settings and the outdc testbench with 20 mismatch samples at every
+crossing of 3.0 and 5.0 V with -40 and 85 C for tt, ss and ff, and testmode
+with 10 mismatch samples at tt. It derives the windows from those runs and
+fails when the sequencer's constants do not take them in. The windows are
+now 2.79 to 4.01 codes at 14 dB, 5.20 to 8.11 codes at 20 dB and 4.98 to
+6.45 dB for the step (datasheet section 7.2). The upper step limit fell from
+6.50 dB, since the widest test-mode step (6.21 dB at ss, 5.0 V, -40 C) with
+its allowances stays below 6.45 dB. The output DC window was left as it
+was, because it takes in the low band's level at every crossing. The step
+parts of the sequencer bench follow the limits in the RTL. A circuit whose
+test-mode step follows the mission step more closely was not tried.

@@ -523,3 +523,23 @@ The loops bench found no dip of the broken loops' gain below 0 dB at low
 frequency with these break points (the gain stays above 22 dB below 1 MHz at
 every corner), so the last-crossing rule is exercised by its measurement
 tests only. The crossed-corner table is in design note 25.
+
+10. Production test over supply and temperature
+===============================================
+
+The production test was run on a good part across the whole supply and
+temperature range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30 20
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30. A good part at ff, 3.0 V, 85 C failed the tester: 20 dB tone
+       5.44 codes, test-mode step 5.30 dB.
+     - Serious
+     - Windows derived over every supply and temperature crossing.
+     - sequencer_3v_hot, ``make tester``.

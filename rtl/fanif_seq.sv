@@ -39,27 +39,32 @@ module fanif_seq (
   localparam int ISO_SHIFT    = 8;
 
   // Gain windows as I^2 + Q^2 over GAIN_SAMPLES, (5280 * A)^2 for a tone of
-  // A LSB peak. Over the five corners the test-mode gain reads 13.24 to
-  // 15.11 dB at 14 dB and 19.03 to 21.27 dB at 20 dB (testmode testbench,
-  // extracted selector). With 0.3 dB each side for mismatch and the injector
-  // ratio 0.01021 that gives 2.90 to 3.85 LSB and 5.65 to 7.83 LSB, and each
-  // side keeps 0.07 LSB of margin, five times the accumulation's noise.
-  localparam logic [32:0] GAIN_LO   = 33'd223_275_318;    // (5280 * 2.83)^2
-  localparam logic [32:0] GAIN_HI   = 33'd428_390_646;    // (5280 * 3.92)^2
-  localparam logic [32:0] GAIN20_LO = 33'd864_924_572;    // (5280 * 5.57)^2
-  localparam logic [32:0] GAIN20_HI = 33'd1_739_890_944;  // (5280 * 7.90)^2
+  // A LSB peak. At every crossing of 3.0 and 5.0 V with -40 and 85 C for tt,
+  // ss and ff devices the test-mode gain reads 13.13 to 15.28 dB at 14 dB and
+  // 18.43 to 21.49 dB at 20 dB (make tester, extracted selector). With 0.3 dB
+  // each side for mismatch and the injector ratio 0.01021 that gives 2.86 to
+  // 3.93 LSB and 5.27 to 8.03 LSB, and each side keeps 0.07 LSB of margin,
+  // five times the accumulation's noise.
+  localparam logic [32:0] GAIN_LO   = 33'd217_008_253;    // (5280 * 2.79)^2
+  localparam logic [32:0] GAIN_HI   = 33'd448_287_460;    // (5280 * 4.01)^2
+  localparam logic [32:0] GAIN20_LO = 33'd753_831_936;    // (5280 * 5.20)^2
+  localparam logic [32:0] GAIN20_HI = 33'd1_833_620_913;  // (5280 * 8.11)^2
 
-  // Gain ratio window, 6 +- 0.5 dB. The 20 dB power times 1024 must lie
-  // between the 14 dB power times these (10^0.55 and 10^0.65 times 1024, so
-  // 5.4997 dB and 6.4999 dB). Both powers lose their low 14 bits first,
-  // which moves the ratio by 0.0004 dB at most inside the 14 dB window.
-  localparam logic [12:0] RATIO_LO    = 13'd3633;
-  localparam logic [12:0] RATIO_HI    = 13'd4574;
+  // Gain ratio window. The 20 dB power times 1024 must lie between the 14 dB
+  // power times these, so the step must lie between 4.98 and 6.45 dB. Over
+  // the same crossings the test-mode step reads 5.30 to 6.21 dB, and each
+  // side adds 0.07 dB for mismatch and five times the check's noise at the
+  // windows' edge tones (0.049 dB rms low, 0.034 dB rms high). Both powers
+  // lose their low 14 bits first, which moves the ratio by 0.0004 dB at most
+  // inside the 14 dB window.
+  localparam logic [12:0] RATIO_LO    = 13'd3225;
+  localparam logic [12:0] RATIO_HI    = 13'd4516;
   localparam int          RATIO_SHIFT = 14;
 
-  // Output DC window as a sum of DC_SAMPLES codes. The level spans 0.945 V
-  // (ss_hot) to 3.17 V (ff_cold) over corners and 20 mismatch samples, mean
-  // codes 113 to 685, and the window adds 13 and 45 codes of margin.
+  // Output DC window as a sum of DC_SAMPLES codes. With the low band selected
+  // the level spans 0.955 V (ss, 3.0 V, 85 C) to 3.175 V (ff, 5.0 V, -40 C)
+  // over the same crossings and 20 mismatch samples at each, mean codes 117
+  // to 685, and the window adds 17 and 45 codes of margin.
   localparam logic [32:0] DC_LO     = 33'(100 * DC_SAMPLES);
   localparam logic [32:0] DC_HI     = 33'(730 * DC_SAMPLES);
 
@@ -140,7 +145,7 @@ module fanif_seq (
   // Each accumulator is a 16-bit low part and a signed 10-bit high part that
   // takes the low part's carry or borrow one cycle later. The low part is
   // also the magnitude, saturated at 65,535, which is a 12.4 LSB tone in a
-  // gain step, 3.8 dB above the 20 dB window. Two such squares sum to 33
+  // gain step, 3.7 dB above the 20 dB window. Two such squares sum to 33
   // bits.
   logic [15:0] i_low, q_low;
   logic [9:0]  i_high, q_high;
@@ -217,9 +222,9 @@ module fanif_seq (
   // Gain ratio
   // --------------------------------------------------------------------------
   // With P14 and P20 the truncated powers of the 14 dB and 20 dB low-band
-  // steps (19 bits each), 1024 * P20 - 3633 * P14 is formed with one shifted
-  // subtraction a cycle, and then 941 * P14 more is taken off to reach
-  // 4574 * P14. The ratio is low if the first difference is negative and
+  // steps (19 bits each), 1024 * P20 - 3225 * P14 is formed with one shifted
+  // subtraction a cycle, and then 1291 * P14 more is taken off to reach
+  // 4516 * P14. The ratio is low if the first difference is negative and
   // high if the second is positive. The difference takes 33 bits with sign.
   logic [18:0] power14;
   logic [32:0] ratio;

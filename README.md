@@ -81,7 +81,8 @@ from the ADC's 80 MHz sample clock. It proves the low-band and high-band
 gains in test mode, the isolation of each band with its injector latched and
 the other band selected, the untrimmed output DC level and the low-band gain
 in the 20 dB setting, checks the step between the two low-band gains against
-6 +- 0.5 dB, and gives a pass bit and a two-bit code for each step. The tone on test_in is 20 MHz, a
+4.98 to 6.45 dB, and gives a pass bit and a two-bit code for each step. Its
+windows take in a good part at every supply and temperature (`make tester`). The tone on test_in is 20 MHz, a
 quarter of the clock, so I and Q are accumulated with additions only. The
 sequencer is checked against the model in ngspice through d_cosim and
 Verilator, passes a reset test in Icarus, and is taken through the stock
@@ -274,6 +275,7 @@ datasheet's plots need matplotlib.
 | `make check` | The test command: pytest on the measurement scripts, `signoff run` on each configuration in signoff/, then prints signoff/pending |
 | `make crossed` | Runs the short benches at eighteen corners that cross the locked ones, outside CI, and writes their table into the design notes (BENCHES, CORNERS and JOBS narrow it) |
 | `make hd3_20` | Runs the hd3 bench with gain_hi high at the five corners, outside CI, into build/hd3_20 |
+| `make tester` | Runs the testmode and outdc benches at every crossing of 3.0 and 5.0 V with -40 and 85 C for tt, ss and ff, outside CI, and reports the sequencer windows that take them in; it fails if the sequencer's own constants do not (JOBS) |
 | `make datasheet` | Writes the datasheet's tables in doc/tables from the values of a finished sign-off run (RUN_DIR, and RUN to name it) |
 
 .ci/run installs what it uses, then runs `make check` from a clean netlist
