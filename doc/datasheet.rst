@@ -83,7 +83,7 @@ Control edges         1 ns, from vddl through 50 ohm
 =============================
 
 The figures below come from the clean-clone run of .ci/run on revision
-00da62d (``signoff run signoff/fanif.toml``, 2026-12-20, 8 cores), and the tables
+c4a7f1f (``signoff run signoff/fanif.toml``, 2026-12-21, 8 cores), and the tables
 are written from that run's values by ``make datasheet``. In every testbench
 the selector is its extracted layout (device and wiring capacitance, no
 resistance) and the other leaves are their xschem schematics with junction
@@ -299,16 +299,16 @@ the slow views, minimum with the fast) and a 5% derate.
 ================== =========== ========== ============================
 Liberty view       Setup (ns)  Hold (ns)  Slew, load, fanout faults
 ================== =========== ========== ============================
-ss_n40C_1v60       2.244       0.347      0
-ss_100C_1v60       3.664       0.572      0
-ff_n40C_1v95       8.580       0.146      0
-ff_100C_1v95       8.562       0.160      0
+ss_n40C_1v60       2.590       0.262      0
+ss_100C_1v60       3.449       0.509      0
+ff_n40C_1v95       8.561       0.158      0
+ff_100C_1v95       8.547       0.172      0
 ================== =========== ========== ============================
 
 The router's DRC check found no marker and no net breaks the antenna rule.
-The design has 341 flip-flops and 2,525 cells other than taps and fill
-(2,138 logic gates, 286 repair buffers and 101 clock-tree cells) in a die of
-274 um by 274 um at 37% utilisation. The flow took 1,017 s on two threads in
+The design has 341 flip-flops and 2,459 cells other than taps and fill
+(2,078 logic gates, 279 repair buffers and 102 clock-tree cells) in a die of
+274 um by 274 um at 37% utilisation. The flow took 945 s on two threads in
 that run.
 
 8. Output DC level

@@ -1273,3 +1273,10 @@ its allowances stays below 6.45 dB. The output DC window was left as it
 was, because it takes in the low band's level at every crossing. The step
 parts of the sequencer bench follow the limits in the RTL. A circuit whose
 test-mode step follows the mission step more closely was not tried.
+
+The first clean-clone run with the new row (revision 639321e) passed but
+took 3010 s for signoff/fanif.toml, 371 s more than revision A. The
+sign-off starts its runs in the order of the rows, and the new row, last in
+the file, ran almost alone at the end beside the 20 dB swing runs. With both
+rows first among the project's rows, the run of revision c4a7f1f took
+2749 s.

@@ -109,7 +109,7 @@ The IP has the following ports.
 ## 3. Results
 
 The figures below come from one clean-clone run of .ci/run on revision
-00da62d (2026-12-20, 8 cores, empty HOME), which runs `make check`:
+c4a7f1f (2026-12-21, 8 cores, empty HOME), which runs `make check`:
 `signoff run signoff/fanif.toml` and `signoff run signoff/selector.toml`. In
 every bench of signoff/fanif.toml the selector is its extracted layout
 (device and wiring capacitance, no resistance) and the other leaves are their
@@ -158,9 +158,10 @@ are in the 14 dB setting.
 | Model gain fitted at 50 MHz, either band | 12 to 16 dB | 13.17 dB | ff_hot | up to 14.59 dB (ss_cold) |
 | Model gain fitted at 50 MHz, 20 dB setting | 18 to 22 dB | 19.03 dB | ff_hot | up to 20.81 dB (ss_cold) |
 | Sequencer bench around the model, wrong verdicts | 0 | 0 | tt | 14 parts |
+| Sequencer bench, good part, model fitted at ff, 3.0 V, 85 C, wrong verdicts | 0 | 0 | ff_hot at 3.0 V | |
 | Sequencer outputs unknown after reset, Icarus | 0 | 0 | | |
-| Sequencer setup slack, routed, 5% derate | 0 ns at least | 2.244 ns | ss, -40 C, 1.60 V | |
-| Sequencer hold slack, routed, 5% derate | 0 ns at least | 0.146 ns | ff, -40 C, 1.95 V | |
+| Sequencer setup slack, routed, 5% derate | 0 ns at least | 2.590 ns | ss, -40 C, 1.60 V | |
+| Sequencer hold slack, routed, 5% derate | 0 ns at least | 0.158 ns | ff, -40 C, 1.95 V | |
 | Sequencer routing, DRC and antenna faults, slew, load and fanout | 0 | 0 | | |
 
 Every row is met, and both configurations end SIGNOFF PASS. The five
@@ -172,15 +173,16 @@ gain), gain_shift (the gain_hi level shifter's outputs swapped, step_lb read
 phase-margin, isolation, mirror, output DC, off-pair, mismatch-gain and
 fitted-gain rows. The missed HD3 stretch row and the misses at crossed
 corners (below) gate nothing and are listed in signoff/pending, which
-.ci/run prints. The sign-off took 2605 s for signoff/fanif.toml (1874 s for
-the rows and 730 s for the faults) and 15 s for signoff/selector.toml, and
-the whole .ci/run 2662 s (44 minutes), against 2639 s and 45 minutes for
-revision A. The model bench took 159 to 198 s a corner. The model rows
+.ci/run prints. The sign-off took 2749 s for signoff/fanif.toml (2017 s for
+the rows and 730 s for the faults) and 18 s for signoff/selector.toml, and
+the whole .ci/run 2806 s (47 minutes), against 2639 s and 45 minutes for
+revision A. The model bench took 175 to 217 s a corner. The model rows
 compare the Verilog-A model with the same circuit (extracted selector,
 schematic leaves) at each corner. The sequencer rows judge its RTL in
 Icarus, its routed layout with OpenRCX parasitics, and its ngspice bench
-around the model fitted at tt. doc/datasheet.rst gives the figures of this
-run by corner, the model's parameters and the tester's procedure.
+around the model fitted at tt, and a good part around the model fitted at
+ff, 3.0 V, 85 C. doc/datasheet.rst gives the figures of this run by corner,
+the model's parameters and the tester's procedure.
 
 The third harmonic of each stage in the same run (low band, 5.0 V, dBc) is
 given below. The degenerated pair sets the figure, and design note 26
