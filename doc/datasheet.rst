@@ -247,7 +247,10 @@ with each process, and at tt, 27 C. The test-mode gain read 13.13 to
 85 C and highest at ss, 5.0 V, -40 C. The gain windows add 0.3 dB each
 side for mismatch and 0.07 codes of margin, five times the noise of a gain
 step with the converter's 1 LSB rms of dither (by calculation). In the same
-run, 10 mismatch samples at tt moved the gains by 0.17 dB at most.
+run, 10 mismatch samples at tt moved the gains by 0.17 dB at most. The
+windows take the tone at test_in as the source's 0.25 V. The drop across the
+50 ohm source into the injector, about 0.3% (0.03 dB), is left out, and it
+takes about 0.01 codes of the lower margin.
 
 The gain steps accumulate long enough to resolve the step between them to
 about 0.04 dB rms at tt. The gain-step check compares 1024 times the 20 dB

@@ -104,7 +104,8 @@ def read_output_dc(folder):
 # Windows
 # ----------------------------------------------------------------------------
 def codes(gain_db):
-    """Tone peak in LSB at the converter for a test-mode gain."""
+    """Tone peak in LSB at the converter for a test-mode gain, with the source's 0.25 V taken as the level at
+    test_in. The drop across the 50 ohm source into the injector, about 0.3%, is left out."""
     return TONE_PEAK * RATIO * 10 ** (gain_db / 20) / LSB
 
 
@@ -115,6 +116,8 @@ def step_sigma_db(low_codes, high_codes):
 
 def condition_figures(runs):
     """Test-mode gains of both bands at 14 dB, of the low band at 20 dB, and the low band's step, in dB."""
+    if ("14", 0) not in runs or ("20", 0) not in runs:
+        raise MeasurementError("no run without mismatch in both settings")
     low, high = runs[("14", 0)], runs[("20", 0)]
     return {"lb14": low["gain_test_db_lb"], "hb14": low["gain_test_db_hb"], "lb20": high["gain_test_db_lb"],
             "step": high["gain_test_db_lb"] - low["gain_test_db_lb"]}

@@ -117,6 +117,13 @@ def test_read_testmode_refuses_missing_and_garbled_runs(tmp_path):
         read_testmode(tmp_path)
 
 
+def test_condition_needs_the_run_without_mismatch(tmp_path):
+    write_run(tmp_path, "tt_gain_0.0_sample_1", 14.4, 14.3)
+    write_run(tmp_path, "tt_gain_1.0_sample_1", 20.3, 20.2)
+    with pytest.raises(MeasurementError, match="without mismatch"):
+        condition_figures(read_testmode(tmp_path))
+
+
 def test_mismatch_spread_needs_a_sample(tmp_path):
     write_run(tmp_path, "tt_gain_0.0", 14.4, 14.3)
     write_run(tmp_path, "tt_gain_1.0", 20.3, 20.2)
