@@ -176,7 +176,12 @@ corners (below) gate nothing and are listed in signoff/pending, which
 .ci/run prints. The sign-off took 2749 s for signoff/fanif.toml (2017 s for
 the rows and 730 s for the faults) and 18 s for signoff/selector.toml, and
 the whole .ci/run 2806 s (47 minutes), against 2639 s and 45 minutes for
-revision A. The model bench took 175 to 217 s a corner. The model rows
+revision A. A clean-clone run of revision c805216, which differs only in
+documents and tests, gave the same values but took 3199 s for
+signoff/fanif.toml (2250 s for the rows and 947 s for the faults) and
+3274 s for the whole .ci/run, over that budget. In it the degeneration_model
+fault's model runs took 190 to 415 s a corner against 186 to 215 s in the
+rows, while the sequencer fault ran beside them. The model bench took 175 to 217 s a corner. The model rows
 compare the Verilog-A model with the same circuit (extracted selector,
 schematic leaves) at each corner. The sequencer rows judge its RTL in
 Icarus, its routed layout with OpenRCX parasitics, and its ngspice bench
