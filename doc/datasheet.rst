@@ -155,7 +155,15 @@ edge (switch testbench of the run of section 4, extracted selector, every
 corner and both supplies), and the new band
 settles to 0.1 dB within the switch-over times of section 4. After
 power-up the selected band is within 0.5 dB of its AC gain in the power-up
-time of section 4, whichever supply comes first.
+time of section 4, whichever supply comes first, when each supply ramps
+over 1 us and the time is counted from the moment the later supply passes
+90% of its final value (powerup testbench; ibias ramps with vdd). Under
+those ramps the bias core has started before the count begins: with vddl
+first, its current is at 90% of its final value 0.44 us before vdd passes
+90% (tt, extracted selector, powerup testbench of the clean-clone run of
+revision c805216). A faster supply ramp settles later, and the power-up
+time of section 4 does not hold for it; the powerup testbench runs 1 us
+ramps only.
 
 gain_hi high selects 20 dB and gain_hi low 14 dB. The switch across the
 middle units of RS carries only the differential signal current, and the

@@ -143,7 +143,7 @@ are in the 14 dB setting.
 | Test-mode band difference error, 10 mismatch samples at tt | 0.3 dB at most | 0.022 dB | sample 3 | |
 | Deselected pair's gate-source voltage in test mode | 0.49 V at most | -0.36 V | ss_cold | |
 | Supply current, 5.0 V, 27 C, either setting | 15 mA at most | 8.93 mA | tt | |
-| Power-up settling, either supply first | 5 us at most | 0.43 us | ss_hot | 0.2 us at tt |
+| Power-up settling, either supply first, 1 us supply ramps, from 90% of the later supply | 5 us at most | 0.43 us | ss_hot | 0.2 us at tt |
 | Tester isolation steps, 20 MHz, in the sequencer's order | 40 dB at least | 67.11 dB | ss_hot, low band | 72.49 dB at tt |
 | Sink mirror ratio | 9.7 to 10.3 | 10.15 | ff_cold | 10.04 (ss_hot) |
 | Bias core, mirror and buffer devices, Vds less Vdsat | 0.15 V at least | 0.167 V | ss_hot | 0.186 V at tt |
