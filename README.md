@@ -176,14 +176,18 @@ corners (below) gate nothing and are listed in signoff/pending, which
 .ci/run prints. The sign-off took 2749 s for signoff/fanif.toml (2017 s for
 the rows and 730 s for the faults) and 18 s for signoff/selector.toml, and
 the whole .ci/run 2806 s (47 minutes), against 2639 s and 45 minutes for
-revision A. A clean-clone run of revision c805216, which differs only in
-documents and tests, gave the same values but took 3199 s for
-signoff/fanif.toml (2250 s for the rows and 947 s for the faults) and
-3274 s for the whole .ci/run, over that budget. In it the degeneration_model
-fault's model runs took 190 to 415 s a corner against 186 to 215 s in the
-rows, while the sequencer fault ran beside them. The model bench took 175 to 217 s a corner. The model rows
-compare the Verilog-A model with the same circuit (extracted selector,
-schematic leaves) at each corner. The sequencer rows judge its RTL in
+revision A. The model bench took 175 to 217 s a corner in that run. A
+clean-clone run of revision c805216, which differs only in documents and
+tests, gave the same values but took 3199 s for signoff/fanif.toml (2250 s
+for the rows and 947 s for the faults) and 3274 s for the whole .ci/run,
+over that budget. In it the degeneration_model fault's model runs took 190
+to 415 s a corner against 186 to 215 s in the rows, while the sequencer
+fault ran beside them. A clean-clone run of revision 53446c0, which differs
+from c805216 in documents and their table generator only, gave the same
+datasheet tables and took 2728 s for signoff/fanif.toml (1928 s for the
+rows and 799 s for the faults), 21 s for signoff/selector.toml and 2793 s
+for the whole .ci/run. The model rows compare the Verilog-A model with the
+same circuit (extracted selector, schematic leaves) at each corner. The sequencer rows judge its RTL in
 Icarus, its routed layout with OpenRCX parasitics, and its ngspice bench
 around the model fitted at tt, and a good part around the model fitted at
 ff, 3.0 V, 85 C. doc/datasheet.rst gives the figures of this run by corner,
